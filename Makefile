@@ -1,0 +1,45 @@
+# pohx6 build, benches and sign-off
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/pohx6.toml
+CORNER ?= tt
+
+.PHONY: all venv check test signoff spectrum slice settling clean
+
+all: venv check
+
+venv: $(VENV)/ok
+$(VENV)/ok: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# every deck and configuration reads, every Python module compiles
+check: venv
+	signoff validate $(CONFIG)
+	signoff validate signoff/pohx6.limits.toml
+	$(VENV)/bin/python -m compileall -q model tests
+
+test: venv
+	$(VENV)/bin/python -m pytest -q
+
+signoff: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# the 500 MHz spectrum at one corner, with its plot
+spectrum: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) spec500 --corner $(CORNER)
+	$(VENV)/bin/python -m model.plot_spectrum build/signoff/pohx6.sim.spec500/spec/spec500/$(CORNER)/vdiff.txt docs/spectrum500_$(CORNER).png "pohx6 output, fLO 500 MHz, fBB = fLO/32, $(CORNER), schematic (spec500)"
+
+# level chain of one slice at 500 and 50 MHz
+slice: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/slice.toml slice --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/slice.toml slice50 --corner $(CORNER)
+
+# two consecutive baseband periods at each fLO, for the settling record
+settling: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/settling.toml settle500 --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/settling.toml settle50 --corner $(CORNER)
+
+clean:
+	rm -rf build

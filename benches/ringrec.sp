@@ -1,0 +1,107 @@
+ringrec: LO ring recovery from forced states and from a clock that starts after reset
+
+* CASES: 0 RING 000000, 1 111111, 2 101010, 3 100000 (CLOCK FROM T = 0, RST LOW);
+* 4 RING 000000, RST PULSED WHILE THE CLOCK IS STOPPED, CLOCK FROM 1 US AFTER RST FALLS
+.param ring_case=0
+.param fclk=3e9
+.param tclk={1/fclk}
+.param tramp=37.5p
+.param late={ring_case==4}
+.param trstfall=15n
+.param tfirst={tclk/2+late*(trstfall+1u)}
+.param tstop={tfirst+38*tclk}
+.param tmax={2p+late*48p}
+
+* FORCED RING STATE, PHASES P0..P5
+.param s0={(ring_case==1)+(ring_case==2)+(ring_case==3)}
+.param s1={ring_case==1}
+.param s2={(ring_case==1)+(ring_case==2)}
+.param s3={ring_case==1}
+.param s4={(ring_case==1)+(ring_case==2)}
+.param s5={ring_case==1}
+
+* SUPPLIES: LO GENERATOR, PRE-DRIVERS, PATH ARRAY
+VGEN vddgen 0 {vdd}
+VDRV vdddrv 0 {vdd}
+VDD vdd 0 {vdd}
+
+* CLOCK: COMPLEMENTARY, 30 PS 10-90 EDGES, 50 OHM; CLKP LOW UNTIL IT STARTS
+VCKP clkp_source 0 PULSE(0 {vdd} {tfirst-tramp/2} {tramp} {tramp} {tclk/2-tramp} {tclk})
+VCKN clkn_source 0 PULSE({vdd} 0 {tfirst-tramp/2} {tramp} {tramp} {tclk/2-tramp} {tclk})
+RCKP clkp_source clkp 50
+RCKN clkn_source clkn 50
+cw_clkp clkp 0 20f
+cw_clkn clkn 0 20f
+
+* RESET PULSE IN CASE 4 ONLY, ENABLE HIGH THROUGHOUT; 100 PS EDGES, 1 KOHM
+VRST rst_source 0 PWL(0 0 5n 0 5.125n {late*vdd} {trstfall-62.5p} {late*vdd} {trstfall+62.5p} 0)
+RRST rst_source rst 1k
+VEN en_source 0 {vdd}
+REN en_source en 1k
+
+* LO GENERATOR, HELD IN THE FORCED STATE DURING THE OPERATING POINT
+XLO vddgen 0 clkp clkn rst en p0 p1 p2 p3 p4 p5 enf lo_gen
+.ic v(xlo.q0)={s0*vdd} v(xlo.qb0)={vdd-s0*vdd}
+.ic v(xlo.q1)={s1*vdd} v(xlo.qb1)={vdd-s1*vdd}
+.ic v(xlo.q2)={s2*vdd} v(xlo.qb2)={vdd-s2*vdd}
+.ic v(xlo.q3)={s3*vdd} v(xlo.qb3)={vdd-s3*vdd}
+.ic v(xlo.q4)={s4*vdd} v(xlo.qb4)={vdd-s4*vdd}
+.ic v(xlo.q5)={s5*vdd} v(xlo.qb5)={vdd-s5*vdd}
+* synchronisers settled with RST low and EN high, pre-driver latches enabled
+.ic v(xlo.s1)=0 v(xlo.s1b)={vdd} v(xlo.s2)=0 v(xlo.s2b)={vdd} v(xlo.pre)=0 v(xlo.preb)={vdd}
+.ic v(xlo.e1)={vdd} v(xlo.e1b)=0 v(xlo.e2)={vdd} v(xlo.e2b)=0
+.ic v(xd0.en)={vdd} v(xd1.en)={vdd} v(xd2.en)={vdd} v(xd3.en)={vdd} v(xd4.en)={vdd} v(xd5.en)={vdd}
+cw_p0 p0 0 10f
+cw_p1 p1 0 10f
+cw_p2 p2 0 10f
+cw_p3 p3 0 10f
+cw_p4 p4 0 10f
+cw_p5 p5 0 10f
+cw_enf enf 0 30f
+
+* PRE-DRIVERS, EACH LOADED BY ITS PATH-ARRAY INVERTERS AND 40 FF
+XD0 vdddrv 0 p0 enf out0 lo_drv
+XD1 vdddrv 0 p1 enf out1 lo_drv
+XD2 vdddrv 0 p2 enf out2 lo_drv
+XD3 vdddrv 0 p3 enf out3 lo_drv
+XD4 vdddrv 0 p4 enf out4 lo_drv
+XD5 vdddrv 0 p5 enf out5 lo_drv
+cw_out0 out0 0 40f
+cw_out1 out1 0 40f
+cw_out2 out2 0 40f
+cw_out3 out3 0 40f
+cw_out4 out4 0 40f
+cw_out5 out5 0 40f
+XL0 vdd 0 out0 path_load
+XL1 vdd 0 out1 path_load
+XL2 vdd 0 out2 path_load
+XL3 vdd 0 out3 path_load
+XL4 vdd 0 out4 path_load
+XL5 vdd 0 out5 path_load
+
+.subckt path_load VDD VSS L
+* three final inverters, each driving two switch gates
+XF0N g0 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XF0P g0 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XS0A VSS g0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+XS0B VSS g0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+XF1N g1 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XF1P g1 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XS1A VSS g1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+XS1B VSS g1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+XF2N g2 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XF2P g2 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XS2A VSS g2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+XS2B VSS g2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
+.ends path_load
+
+.save v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
+.tran 2p {tstop} 0 {tmax}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lo_pattern.txt v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
+.endc
+.end

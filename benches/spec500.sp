@@ -1,0 +1,4 @@
+pohx6 output spectrum, fLO 500 MHz
+.param flo=500e6 tgrid=1p periods=1
+.include benches/spectrum.inc
+.end

@@ -1,0 +1,63 @@
+* pohx6 top level: six-path polyphase upconverter
+*
+* EN drives bias_en and the LO enable directly until the controller exists.
+* Wire loads are estimates (cw_*), dropped for pu_core once it is extracted.
+
+.subckt pohx6 VDD VSS BBIP BBIN BBQP BBQN CLKP CLKN RST EN OUTP OUTN
+
+* BASEBAND AND BIAS
+XCOMB BBIP BBIN BBQP BBQN GR G0 G1 G2 G3 G4 G5 VSS bb_combiner
+XBIAS VDD VSS EN GR G0 G1 G2 G3 G4 G5 bias_gen
+
+* LO
+XLO VDD VSS CLKP CLKN RST EN P0 P1 P2 P3 P4 P5 ENF lo_gen
+XDRV0 VDD VSS P0 ENF L0 lo_drv
+XDRV1 VDD VSS P1 ENF L1 lo_drv
+XDRV2 VDD VSS P2 ENF L2 lo_drv
+XDRV3 VDD VSS P3 ENF L3 lo_drv
+XDRV4 VDD VSS P4 ENF L4 lo_drv
+XDRV5 VDD VSS P5 ENF L5 lo_drv
+
+* PATH ARRAY, six-path mode
+* slice s takes phase s mod 6 for both its LO and its gate
+XCORE VDD VSS
++ L0 L1 L2 L3 L4 L5 L0 L1 L2 L3 L4 L5 L0 L1 L2 L3 L4 L5
++ G0 G1 G2 G3 G4 G5 G0 G1 G2 G3 G4 G5 G0 G1 G2 G3 G4 G5
++ OUTP OUTN pu_core
+
+* WIRE LOADS
+* gate nets: about 300 um of Metal3 across the array
+CW_G0 G0 VSS 45f
+CW_G1 G1 VSS 45f
+CW_G2 G2 VSS 45f
+CW_G3 G3 VSS 45f
+CW_G4 G4 VSS 45f
+CW_G5 G5 VSS 45f
+CW_GR GR VSS 10f
+* pre-driver outputs to three slices each
+CW_L0 L0 VSS 40f
+CW_L1 L1 VSS 40f
+CW_L2 L2 VSS 40f
+CW_L3 L3 VSS 40f
+CW_L4 L4 VSS 40f
+CW_L5 L5 VSS 40f
+* ring outputs to pre-drivers
+CW_P0 P0 VSS 10f
+CW_P1 P1 VSS 10f
+CW_P2 P2 VSS 10f
+CW_P3 P3 VSS 10f
+CW_P4 P4 VSS 10f
+CW_P5 P5 VSS 10f
+CW_ENF ENF VSS 30f
+* pins
+CW_CLKP CLKP VSS 20f
+CW_CLKN CLKN VSS 20f
+CW_BBIP BBIP VSS 20f
+CW_BBIN BBIN VSS 20f
+CW_BBQP BBQP VSS 20f
+CW_BBQN BBQN VSS 20f
+* drain buses, 18 drains each, to the pads
+CW_OUTP OUTP VSS 80f
+CW_OUTN OUTN VSS 80f
+
+.ends pohx6
