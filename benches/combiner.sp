@@ -57,6 +57,16 @@ let errors[4] = abs(ph(rot4/positive))
 let errors[5] = abs(ph(rot5/positive))
 let phase_error = vecmax(errors)*180/pi
 
+* NODE GAINS, spread of the six magnitudes
+let gains = vector(6)
+let gains[0] = mag(v(g0))
+let gains[1] = mag(v(g1))
+let gains[2] = mag(v(g2))
+let gains[3] = mag(v(g3))
+let gains[4] = mag(v(g4))
+let gains[5] = mag(v(g5))
+let gain_spread = (vecmax(gains) - vecmin(gains))/mean(gains)*100
+
 * LEG LOADS
 let legs = vector(4)
 let legs[0] = mag(i(vbip))
@@ -68,6 +78,7 @@ let gr_signal = mag(v(gr))/0.2
 
 echo "image_dbc = $&image"
 echo "gain = $&gain"
+echo "gain_spread_pct = $&gain_spread"
 echo "phase_error_deg = $&phase_error"
 echo "leg_spread_pct = $&leg_spread"
 echo "gr_signal = $&gr_signal"

@@ -59,7 +59,8 @@ cw_p4 p4 0 10f
 cw_p5 p5 0 10f
 cw_enf enf 0 30f
 
-* PRE-DRIVERS, EACH LOADED BY ITS PATH-ARRAY INVERTERS AND 40 FF
+* PRE-DRIVERS, EACH LOADED BY THREE SLICES OF THE PATH ARRAY AND 40 FF
+* the array's gates sit at VSS, so only its final inverters and switches load the LO
 XD0 vdddrv 0 p0 enf out0 lo_drv
 XD1 vdddrv 0 p1 enf out1 lo_drv
 XD2 vdddrv 0 p2 enf out2 lo_drv
@@ -72,28 +73,10 @@ cw_out2 out2 0 40f
 cw_out3 out3 0 40f
 cw_out4 out4 0 40f
 cw_out5 out5 0 40f
-XL0 vdd 0 out0 path_load
-XL1 vdd 0 out1 path_load
-XL2 vdd 0 out2 path_load
-XL3 vdd 0 out3 path_load
-XL4 vdd 0 out4 path_load
-XL5 vdd 0 out5 path_load
-
-.subckt path_load VDD VSS L
-* three final inverters, each driving two switch gates
-XF0N g0 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XF0P g0 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XS0A VSS g0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-XS0B VSS g0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-XF1N g1 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XF1P g1 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XS1A VSS g1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-XS1B VSS g1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-XF2N g2 L VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XF2P g2 L VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XS2A VSS g2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-XS2B VSS g2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
-.ends path_load
+XCORE vdd 0
++ out0 out1 out2 out3 out4 out5 out0 out1 out2 out3 out4 out5 out0 out1 out2 out3 out4 out5
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd pu_core
 
 .save v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
 .tran 2p {tstop} 0 {tmax}

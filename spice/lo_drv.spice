@@ -25,6 +25,6 @@ XI2N c b VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 XI2P c b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ twice the NMOS
 XI3N d c VSS VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u $ taper of about three
 XI3P d c VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u $ twice the NMOS
-XI4N OUT d VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u $ 30 ps fall into three final inverters and 40 fF
-XI4P OUT d VDD VDD sg13_lv_pmos w=72u l=0.13u ng=12 as=24.48p ad=24.48p ps=152.16u pd=152.16u $ 30 ps rise into the same load
+XI4N OUT d VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u $ about 39 ps fall at tt into three slices and 40 fF
+XI4P OUT d VDD VDD sg13_lv_pmos w=72u l=0.13u ng=12 as=24.48p ad=24.48p ps=152.16u pd=152.16u $ about 37 ps rise at tt into the same load
 .ends lo_drv

@@ -18,6 +18,20 @@ the kit's 3.9 mV*um, under the 1.5 mV that the LO-feedthrough budget allows (R7)
 40 um a slice, 4.5 ohm a path device, 0.15/gm. L = 0.2 um keeps the slice's output resistance at
 2.9 kohm, so the two conducting path devices load the 50 ohm half-load by 0.8 dB.
 
+## Spectrum benches
+
+The spectrum benches start in their running state. The operating point is taken with paths 0
+and 1 conducting (their pre-driver outputs held low by `.ic`) and the baseband at 60 deg, where
+those two paths draw no differential current, so the chokes start with their running current.
+RST pulses for 1 ns at the start, and the record is one baseband period from 50 ns, on a 1 ps
+grid (5 ps at 50 MHz) from `linearize`. The choke's differential mode (1 uH into the 50 ohm
+half-load, 20 ns) sets the settling.
+
+Settling was shown once with `make settling` (two consecutive periods from 50 ns, tt,
+schematic, 2026-12-19): the periods differ by at most -63.5 dBc at 500 MHz and -60.2 dBc at
+50 MHz, relative to the wanted tone, over bins 0 to 144. With a 30 ns start the 500 MHz
+periods differed by -59 dBc (Design failures, "Spectrum record not settled at 30 ns").
+
 ## Level chain
 
 The slice bench (`make slice`) runs one slice with its final inverter, its gates fed through
