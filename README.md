@@ -26,7 +26,7 @@ circuit serves many bands with no filter and no trim.
 ## Results
 
 Schematic figures (transistors with estimated wire loads; the core is not drawn yet) from the
-sign-off run `signoff run signoff/pohx6.toml` of 2026-12-19 (SIGNOFF OPEN: every open item is on the pending list), fBB = fLO/32, one baseband period.
+sign-off run `signoff run signoff/pohx6.toml` made by `.ci/run` on a clean clone, 2026-12-19 (SIGNOFF OPEN: every open item is on the pending list; 67 CPU minutes, 9.6 minutes on 8 cores), fBB = fLO/32, one baseband period.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -46,14 +46,18 @@ sign-off run `signoff run signoff/pohx6.toml` of 2026-12-19 (SIGNOFF OPEN: every
 | combiner_image (project): combiner image sequence | <= -60 dBc | -65.6 | -64.4 | -65.0 | -65.2 | combiner |
 
 Other figures of the same run at tt, 500 MHz: image -55.5 dBc, LO feedthrough -96.3 dBc, drain
-peak 1.45 V (1.62 V at ff_cold, 1.77 V at ff_cold and 50 MHz), LO duty 33.33 to 33.35 %, LO skew
-1.1 ps (6.6 ps at ss_hot). The power row holds at tt only; the other corners are shown for
-reference. The stretch row at 1 GHz needs a 6 GHz clock, which the TSPC ring reaches only at
-ff_cold. The ring also runs with only 3 to 6 % timing margin at ss_hot against the plan's 30 %
-(it passes 3.1 GHz there), which is listed in `signoff/pending`.
+peak 1.45 V (1.62 V at ff_cold, 1.77 V at ff_cold and 50 MHz). From lostart: LO duty 33.32 to
+33.34 % and skew 1.1 ps at tt (32.73 to 32.98 % at ss_cold, 6.6 ps at ss_hot), pre-driver edges
+39 ps at tt and 56 ps at ss_hot (10 to 90 %). The power row holds at tt only; the other corners
+are shown for reference.
 
-The worst product at tt, 500 MHz, is 3fLO + 3fBB at 1546.9 MHz, -48.9 dBc; at ss_cold it is the same product at -41.8 dBc (duty 32.7 to 33.0 %). Image and LO feedthrough at tt are -55.5 and -96.3 dBc. The spectrum below is from `make spectrum` (the
-spec500 bench at tt, schematic).
+The worst product at tt, 500 MHz, is 3fLO + 3fBB at 1546.9 MHz, -48.9 dBc. At ss_cold it is
+the same product at -41.8 dBc, because the LO duty there is 32.7 to 33.0 %. The stretch row at
+1 GHz needs a 6 GHz clock, which the TSPC ring reaches only at ff_cold. Development runs of
+lostart at raised clock rates (schematic) put the ring's limit at ss_hot between 3.1 and
+3.2 GHz, a 3 to 6 % timing margin against the plan's 30 %; this is listed in `signoff/pending`.
+
+The spectrum below is the spec500 bench at tt from the same run; `make spectrum` makes it again.
 
 ![500 MHz output spectrum at tt](docs/spectrum500_tt.png)
 

@@ -15,7 +15,7 @@ gave. Figures are schematic simulations; the run is named in the line.
 | R6 | Opening every switch while the chokes carry current kicks the drains by volts | high | On EN falling the gate bias ramps below threshold over >= 200 ns; RST never gates the drivers or the bias | `bias` bench `ramp_ns` at every corner; the enable bench (drain peak within 50 mV of the running peak) | ramp 336 to 682 ns at the four corners | open: the enable bench and the controller's count come later |
 | R7 | LO feedthrough is set by the A/B offset, not by gain | medium | Path device W*L = 19.2 um2 (three slices of 32 x 0.2 um); injection offsets below that | `mc` prints `loft_dbc` for each of 8 samples | loft_dbc -45.2 to -53.0 dBc over the 8 samples, power mean -48.1 dBc | fixed |
 | R8 | Six shared gate and LO nets inside the core force a redraw for 18 paths | medium | pu_core has 18 LO and 18 gate inputs, MB of slice s on G(s+9); six-path mode ties them at the top | `core_skew` on the extracted core | not run: the core is not drawn yet | open |
-| R9 | The sign-off run exceeds CI's time | medium | Spectrum benches start in their running state and record one period; faults aim at short benches | docs/ci-minutes.md, measured on the whole run | 64 CPU minutes and 9 minutes on 8 cores for the whole run, fault included (docs/ci-minutes.md) | fixed |
+| R9 | The sign-off run exceeds CI's time | medium | Spectrum benches start in their running state and record one period; faults aim at short benches | docs/ci-minutes.md, measured on the whole run | 67 CPU minutes and 9.6 minutes on 8 cores for the whole `.ci/run` on a clean clone, fault included (the CI minutes table) | fixed |
 | R10 | Freezing the dynamic ring for a static mismatch bench reads wrong states | medium | The clock keeps running; per-path errors are fitted from window averages | `mc` bench (fit and model come with the model) | not built | open |
 | R11 | A wrong flop preset self-corrects and passes lostart; a combiner fault on the mismatch row reruns eight long samples | low | The ring fault is a wrong NOR tap; the combiner fault is caught by the combiner bench | `[[fault]]` ring_nor_tap on `lo_startup` | ring_nor_tap caught by lo_startup: 999 cycles at every corner and release phase | fixed for the ring; the combiner fault comes with the model |
 | C1 | RST during the EN-off sequence resets the controller to drv_en = EN = 0, so all switches open while the chokes still carry current | high | RST sets drv_en = 1 with a full count, which then runs down after release if EN is low; RST pulses during the EN-off ramp in the enable bench | the controller's logic bench and the enable bench | not built | open: rule in the controller's description |
