@@ -9,19 +9,19 @@
 .subckt pu_slice VDD VSS L GA GB OUTP OUTN
 
 * FINAL LO INVERTER
-* drives 2 x 34 fF of switch gate with about 30 ps edges
+* drives two 40 um switch gates (about 2 x 57 fF)
 XMP SW L VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 XMN SW L VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * TRANSCONDUCTORS
-* W*L = 4.8 um2 a slice, 14.4 um2 a path device: A/B offset sigma near 1 mV
-* l = 0.2 um keeps gm*ro near 15 against the 50 ohm half-load
-* about 1.4 mA and 9 mS a slice at 0.69 V gate DC (tt)
+* W*L = 6.4 um2 a slice, 19.2 um2 a path device: A/B offset sigma near 0.9 mV
+* l = 0.2 um: ro 3.2 kohm a slice, 0.8 dB against the 50 ohm half-load
+* 1.9 mA and 9.8 mS a slice at the bias's 0.657 V gate DC (tt)
 XMA OUTP GA SA VSS sg13_lv_nmos w=32u l=0.2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMB OUTN GB SB VSS sg13_lv_nmos w=32u l=0.2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * SERIES SWITCHES
-* 27 ohm on at 1.2 V gate: 9 ohm a path device, 0.25/gm
+* 16 ohm on at 1.2 V gate: 5.4 ohm a path device, 0.16/gm
 XSA SA SW VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u
 XSB SB SW VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.04u pd=53.64u
 

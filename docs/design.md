@@ -15,8 +15,9 @@
 
 A path device is three slices: W*L = 19.2 um2, so the A/B offset sigma stays near 0.9 mV with
 the kit's 3.9 mV*um, under the 1.5 mV that the LO-feedthrough budget allows (R7). The switch is
-40 um a slice, 4.5 ohm a path device, 0.15/gm. L = 0.2 um keeps the slice's output resistance at
-2.9 kohm, so the two conducting path devices load the 50 ohm half-load by 0.8 dB.
+40 um a slice, 16 ohm on (a 20 um device measured 32 ohm at tt), 5.4 ohm a path device,
+0.16/gm. L = 0.2 um keeps the slice's output resistance at 3.2 kohm, so the two conducting
+path devices load the 50 ohm half-load by 0.8 dB (slice bench).
 
 ## Spectrum benches
 

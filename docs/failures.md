@@ -4,13 +4,14 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 simulations at tt unless stated.
 
 ## Path array level 2.6 dB short of target
-- Symptom: with 24 um transconductors and 24 um switches a slice, the core bench gave
-  -2.3 dBm at the wanted tone with ideal LO phases (target +1 dBm at tt).
+- Symptom: with 24 um transconductors and 24 um switches a slice, a development bench of the
+  path array alone (LO phases from pulse sources through 100 ohm, gates through 1.46 kohm, not
+  kept in the repository) gave -2.3 dBm at the wanted tone at tt (target +1 dBm).
 - Cause: gate kickback through the 1.46 kohm combiner nodes cost 1.9 dB (the same bench
   with 10 ohm sources gave -0.45 dBm), and the 27 ohm switch degenerated each path
   device by 1/(1 + gm*Rsw), another 1.8 dB.
 - Fix: transconductors 32 um a slice and switches 40 um a slice (final inverter scaled to
-  match): +0.3 dBm at 27.6 mW in the core bench.
+  match): +0.3 dBm at 27.6 mW in the same bench; the whole IP gives +0.29 dBm at tt (spec500).
 
 ## Combiner image at -56 dBc
 - Symptom: the combiner bench gave an image sequence of -55.8 dBc against the project's
@@ -73,4 +74,5 @@ simulations at tt unless stated.
 ## Bias current spread of 9 % a chip
 - Symptom: over seeded mismatch samples the path current varied by 9 % (sigma).
 - Cause: small reference, target and follower-sink devices.
-- Fix: four times their area: 5.6 % sigma.
+- Fix: four times their area: 5.6 % sigma over 12 seeded samples at tt (a development run of
+  the bias bench).
