@@ -20,27 +20,15 @@ ringrec: LO ring recovery from forced states and from a clock that starts after 
 .param s4={(ring_case==1)+(ring_case==2)}
 .param s5={ring_case==1}
 
-* SUPPLIES: LO GENERATOR, PRE-DRIVERS, PATH ARRAY
-VGEN vddgen 0 {vdd}
-VDRV vdddrv 0 {vdd}
-VDD vdd 0 {vdd}
-
 * CLOCK: COMPLEMENTARY, 30 PS 10-90 EDGES, 50 OHM; CLKP LOW UNTIL IT STARTS
 VCKP clkp_source 0 PULSE(0 {vdd} {tfirst-tramp/2} {tramp} {tramp} {tclk/2-tramp} {tclk})
 VCKN clkn_source 0 PULSE({vdd} 0 {tfirst-tramp/2} {tramp} {tramp} {tclk/2-tramp} {tclk})
-RCKP clkp_source clkp 50
-RCKN clkn_source clkn 50
-cw_clkp clkp 0 20f
-cw_clkn clkn 0 20f
-
 * RESET PULSE IN CASE 4 ONLY, ENABLE HIGH THROUGHOUT; 100 PS EDGES, 1 KOHM
 VRST rst_source 0 PWL(0 0 5n 0 5.125n {late*vdd} {trstfall-62.5p} {late*vdd} {trstfall+62.5p} 0)
-RRST rst_source rst 1k
-VEN en_source 0 {vdd}
-REN en_source en 1k
 
-* LO GENERATOR, HELD IN THE FORCED STATE DURING THE OPERATING POINT
-XLO vddgen 0 clkp clkn rst en p0 p1 p2 p3 p4 p5 enf lo_gen
+.include benches/lo_fixture.inc
+
+* HELD IN THE FORCED STATE DURING THE OPERATING POINT
 .ic v(xlo.q0)={s0*vdd} v(xlo.qb0)={vdd-s0*vdd}
 .ic v(xlo.q1)={s1*vdd} v(xlo.qb1)={vdd-s1*vdd}
 .ic v(xlo.q2)={s2*vdd} v(xlo.qb2)={vdd-s2*vdd}
@@ -51,32 +39,6 @@ XLO vddgen 0 clkp clkn rst en p0 p1 p2 p3 p4 p5 enf lo_gen
 .ic v(xlo.s1)=0 v(xlo.s1b)={vdd} v(xlo.s2)=0 v(xlo.s2b)={vdd} v(xlo.pre)=0 v(xlo.preb)={vdd}
 .ic v(xlo.e1)={vdd} v(xlo.e1b)=0 v(xlo.e2)={vdd} v(xlo.e2b)=0
 .ic v(xd0.en)={vdd} v(xd1.en)={vdd} v(xd2.en)={vdd} v(xd3.en)={vdd} v(xd4.en)={vdd} v(xd5.en)={vdd}
-cw_p0 p0 0 10f
-cw_p1 p1 0 10f
-cw_p2 p2 0 10f
-cw_p3 p3 0 10f
-cw_p4 p4 0 10f
-cw_p5 p5 0 10f
-cw_enf enf 0 30f
-
-* PRE-DRIVERS, EACH LOADED BY THREE SLICES OF THE PATH ARRAY AND 40 FF
-* the array's gates sit at VSS, so only its final inverters and switches load the LO
-XD0 vdddrv 0 p0 enf out0 lo_drv
-XD1 vdddrv 0 p1 enf out1 lo_drv
-XD2 vdddrv 0 p2 enf out2 lo_drv
-XD3 vdddrv 0 p3 enf out3 lo_drv
-XD4 vdddrv 0 p4 enf out4 lo_drv
-XD5 vdddrv 0 p5 enf out5 lo_drv
-cw_out0 out0 0 40f
-cw_out1 out1 0 40f
-cw_out2 out2 0 40f
-cw_out3 out3 0 40f
-cw_out4 out4 0 40f
-cw_out5 out5 0 40f
-XCORE vdd 0
-+ out0 out1 out2 out3 out4 out5 out0 out1 out2 out3 out4 out5 out0 out1 out2 out3 out4 out5
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd pu_core
 
 .save v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
 .tran 2p {tstop} 0 {tmax}
