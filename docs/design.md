@@ -5,18 +5,18 @@
 | Block | File | What it is |
 |---|---|---|
 | bb_combiner | `spice/bb_combiner.spice` | rppd network, DC-coupled. Node Gk = CM + a cos(wBB t + k 60 deg), a = 0.65 of the leg's open-circuit amplitude through 200 ohm (0.13 V). Every node has 1.46 kohm Thevenin resistance and the same CM weight; every leg carries the same load. GR is a CM-only copy for the bias loop. |
-| bias_gen | `spice/bias_gen.spice` | Beta-multiplier reference with start-up. A 1:5 replica slice (transconductor and switch held on, drain 0.11 to 0.18 V below VDD) closes a one-stage loop whose control node VCTRL drives seven matched PMOS sources into G0..G5 and GR. BIAS_EN low ramps NMOS sinks on G0..G5 through 125 kohm into a MOS capacitor, so the gates fall below threshold over 340 ns or more. |
+| bias_gen | `spice/bias_gen.spice` | Beta-multiplier reference with start-up. A 1:5 replica slice (transconductor and switch held on, drain 0.11 to 0.18 V below VDD) closes a one-stage loop whose control node VCTRL drives seven matched PMOS sources into G0..G5 and GR. BIAS_EN low ramps NMOS sinks on G0..G5 through 125 kohm into a MOS capacitor, so the gates fall below threshold over 336 to 682 ns (bias bench, sign-off run, four corners). |
 | lo_gen | `spice/lo_gen.spice` | Differential clock receiver, six TSPC flip-flops in a ring with D0 = NOR(P1, P2, P3) (self-correcting, 110000 rotation), dummy NOR and gate loads so every phase is equally loaded. RST is synchronised on the fast clock; the ring runs while RST is high and is preset to 110000 for one clock on the synchronised falling edge. EN is synchronised by two TSPC stages to ENF and never reset. |
-| lo_drv | `spice/lo_drv.spice` | Enable latch transparent while its own phase is low, NAND, four tapered inverters. Output active low, about 35 ps edges into three slices. |
+| lo_drv | `spice/lo_drv.spice` | Enable latch transparent while its own phase is low, NAND, four tapered inverters. Output active low; edges 39 ps at tt and 56 ps at ss_hot (10 to 90 %) into three slices and 40 fF (lostart, sign-off run). |
 | pu_core | `spice/pu_core.spice` | 18 separate slices. Slice s: MA (32/0.2 um) on Gs to OUTP and MB on G(s+9 mod 18) to OUTN, each through its own 40/0.13 um switch to VSS, both switches driven by the slice's own final inverter from Ls. |
 | pohx6 | `spice/pohx6.spice` | The top. Six-path mode ties the core's L and G inputs in threes; EN drives bias_en and lo_gen's enable directly until the controller exists. Estimated wire loads are `cw_*` capacitors. |
 
 ## Sizes
 
-A path device is three slices: W*L = 19.2 um2, so the A/B offset sigma stays near 0.9 mV with
-the kit's 3.9 mV*um, under the 1.5 mV that the LO-feedthrough budget allows (R7). The switch is
-40 um a slice, 16 ohm on (a 20 um device measured 32 ohm at tt), 5.4 ohm a path device,
-0.16/gm. L = 0.2 um keeps the slice's output resistance at 3.2 kohm, so the two conducting
+A path device is three slices: W*L = 19.2 um2, so by hand calculation the A/B offset sigma stays
+near 0.9 mV with the kit's 3.9 mV*um, under the 1.5 mV that the LO-feedthrough budget allows (R7). The switch is
+40 um a slice: a 20 um device measured 32 ohm in a development operating-point run at tt,
+scaled by hand to 16 ohm a slice, 5.4 ohm a path device, 0.16/gm. L = 0.2 um keeps the slice's output resistance at 3.2 kohm, so the two conducting
 path devices load the 50 ohm half-load by 0.8 dB (slice bench).
 
 ## Spectrum benches

@@ -76,3 +76,20 @@ simulations at tt unless stated.
 - Cause: small reference, target and follower-sink devices.
 - Fix: four times their area: 5.6 % sigma over 12 seeded samples at tt (a development run of
   the bias bench).
+
+## LO benches loaded with a superseded slice
+- Symptom: lostart reported 33 ps pre-driver edges at tt while the path array had grown.
+- Cause: lostart and ringrec carried a hand-made load model of the first 24 um slice (8/16 um
+  final inverter, 24 um switches); the slice is now 12/24 um and 40 um.
+- Fix: both benches load the pre-drivers with pu_core itself through one shared fixture. Edges
+  are 39 ps at tt and 56 ps at ss_hot (sign-off run); the pre-driver was sized for the old load
+  and is not resized yet.
+
+## Ring fails at 6 GHz
+- Symptom: the 1 GHz spectrum bench (6 GHz clock) gave a wanted tone of -30 dBm at tt and
+  below -130 dBm at ss_hot and ss_cold (sign-off run, stretch row); only ff_cold works.
+- Cause: the TSPC loop is about 2.3 fan-out-of-4 delays against a 2.8-delay clock period at
+  3 GHz, ss_hot; development runs put its limit at 4.5 to 5 GHz at tt and 3.1 to 3.2 GHz at
+  ss_hot. Upsizing bought about 5 %.
+- Fix: none yet. It needs another ring structure (for example latches on both clock phases);
+  listed in `signoff/pending` as lo_ring_margin and stretch_spur_1g.
