@@ -150,9 +150,9 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
    * - N1
      - The TSPC ring holds its pattern only to 3.1 to 3.2 GHz at ss_hot, 3 to 6 % over the 3 GHz clock against the planned 30 %
      - high
-     - Two attempts (``doc/attempts``): a wider ring (about 5 %), and a plain shift ring with a half-rate corrector (L1 to L8), which lost its pattern at both ss corners; none taken into the product
+     - Three attempts (``doc/attempts``): a wider ring (about 5 %); a plain shift ring with a half-rate corrector (L1 to L8), which lost its pattern at both ss corners; a ring by three on a half-rate clock with full-rate retimers, which held to 3.3 GHz at both ss corners (its plan was not reviewed apart, because it was not taken in); none taken into the product
      - ``lostart39``, project row ``lo_margin`` (3.9 GHz) at every corner
-     - 3 cycles at tt and ff_cold, no correct pattern (999) at ss_hot and ss_cold, sign-off run of 2026-12-20; open, listed in ``signoff/pending`` (two attempts recorded)
+     - 3 cycles at tt and ff_cold, no correct pattern (999) at ss_hot and ss_cold, sign-off run of 2026-12-20; open, listed in ``signoff/pending`` with three attempts recorded
 
    * - N2
      - The 1/3 duty is a flop output trimmed at tt by a skewed buffer, so it drifts to 32.7 % at ss_cold and raises 3fLO+3fBB to -41.8 dBc

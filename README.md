@@ -62,8 +62,8 @@ between -47.1 and -63.8 dBc.
 The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-49.8 and -43.0 dBc), which
 follows the LO duty's distance from 1/3. The LO generator holds its pattern with a 3 GHz clock
 at every corner, but with a 3.9 GHz clock (the 30 % margin of the plan) only at tt and ff_cold:
-its limit at ss_hot is 3.1 to 3.2 GHz, and two attempts at a faster structure are recorded in
-`doc/attempts/`. For the same reason the stretch row at 1 GHz (a 6 GHz clock) is met only at
+its limit at ss_hot is 3.1 to 3.2 GHz, and three attempts at a faster structure are recorded
+in `doc/attempts/`. For the same reason the stretch row at 1 GHz (a 6 GHz clock) is met only at
 ff_cold.
 
 The spectrum below is the spec500 bench at tt from the same run; `make spectrum` makes it again.

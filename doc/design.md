@@ -31,8 +31,12 @@ The ring closes its NOR feedback within one clock. It holds its pattern at 3 GHz
 corner, but at 3.9 GHz (the project row `lo_margin`, 30 % over the clock of fLO = 500 MHz) only
 at tt and ff_cold; its limit at ss_hot is 3.1 to 3.2 GHz. A structure with no gate in any
 full-rate path (a plain shift ring with a half-rate corrector) was planned, reviewed and built
-as a first cut, and lost its pattern at the ss corners even at 3 GHz. The two attempts are
-recorded in `doc/attempts/`, and `lo_margin` stays in `signoff/pending`. The pulse is still a
+as a first cut, and lost its pattern at the ss corners even at 3 GHz. A third structure, a
+ring by three on a half-rate clock with six full-rate retimers, held every loop at 3.9 GHz but
+not the retimers, whose delayed clock collapsed at ss above 3.5 GHz. Even a plain shift
+through the product's TSPC flop takes about 258 ps at ss_hot, more than the 256 ps clock
+period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays in
+`signoff/pending` with its best figure. The pulse is still a
 flop output whose duty is trimmed at tt by a skewed output buffer, so the duty moves with the
 corners; that item is listed too.
 

@@ -206,3 +206,27 @@ simulations at tt unless stated.
   current than it needs for the tt gm.
 - Fix: none yet; a reference that holds gm rather than current would cut the current at
   ff_cold. Listed in `signoff/pending` (device_stress).
+
+## Half-rate clock with a 126 ps low phase (LO attempt 3)
+- Symptom: in the half-rate LO of attempt 3, the ring by three ran at the wrong period and the
+  reset preset never fired at ss_hot with a 3.9 GHz clock.
+- Cause: the TSPC divider's QB falls in one stage and rises in two, and its buffer chain added
+  to the difference, so the half-rate clock was low for 126 ps of 512 ps. Stage 2 could not
+  precharge and stage 1 could not settle in that time.
+- Fix: both buffer chains skewed against the divider (strong pull-up where the late edge
+  passes): 244 and 269 ps at ss_hot, 239 and 274 ps at tt.
+
+## Divider dividing by three (LO attempt 3)
+- Symptom: the divide-by-two of attempt 3 gave a period of three clocks at ss_hot, 3.9 GHz.
+- Cause: its QB node carried its own stage 1, the link inverter and two buffer chains, and
+  its 3 um stage-3 devices could not move it within the 128 ps clock phase.
+- Fix: stage-2 and stage-3 devices 5 to 6 um in two fingers, and both buffer chains moved to
+  the link output, so QB carries only the loop.
+
+## Retimer clock stops switching at ss (LO attempt 3, not fixed)
+- Symptom: above 3.5 GHz at ss_hot and ss_cold the delayed retimer clock of attempt 3 stayed
+  low, and the retimers sampled on wrong edges.
+- Cause: each of the six inverters of the delay chain shifted the duty by 10 to 45 ps at ss
+  (the last, loaded by six retimers, the most), until the 128 ps pulses vanished. Drivers of
+  18 um in one finger were slower still.
+- Fix: none in the product. The attempt was not taken (`doc/attempts/lo_margin-3.md`).
