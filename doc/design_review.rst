@@ -133,7 +133,9 @@ Corners, margins and the drawn core
 -----------------------------------
 
 The second design round worked through the margins the first cut lacked (N1 to N7). The LO
-generator's new structure was planned and its plan reviewed before design (L1 to L8). Figures
+generator's second structure was planned and its plan reviewed before design (L1 to L8). The
+third (a ring by three on a half-rate clock with full-rate retimers) was built as a development
+attempt first, and its plan was reviewed after that first cut (H1 to H6). Figures
 name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
 
 .. list-table::
@@ -150,7 +152,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
    * - N1
      - The TSPC ring holds its pattern only to 3.1 to 3.2 GHz at ss_hot, 3 to 6 % over the 3 GHz clock against the planned 30 %
      - high
-     - Three attempts (``doc/attempts``): a wider ring (about 5 %); a plain shift ring with a half-rate corrector (L1 to L8), which lost its pattern at both ss corners; a ring by three on a half-rate clock with full-rate retimers, which held to 3.3 GHz at both ss corners (its plan was not reviewed apart, because it was not taken in); none taken into the product
+     - Three attempts (``doc/attempts``): a wider ring (about 5 %); a plain shift ring with a half-rate corrector (L1 to L8), which lost its pattern at both ss corners; a ring by three on a half-rate clock with full-rate retimers, which held to 3.3 GHz at both ss corners (its plan reviewed after the first cut, H1 to H6); none taken into the product
      - ``lostart39``, project row ``lo_margin`` (3.9 GHz) at every corner
      - 3 cycles at tt and ff_cold, no correct pattern (999) at ss_hot and ss_cold, sign-off run of 2026-12-20; open, listed in ``signoff/pending`` with three attempts recorded
 
@@ -251,3 +253,45 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - The claim was dropped; the duty is measured at every corner
      - ``lostart`` duty at every corner
      - attempt 2 moved the duty by 2 % between tt and ss_hot; see N2
+
+   * - H1
+     - Half-rate plan: if the flops' outputs are taken from the precharged stage-2 node, the half-rate clock is low only every other ck-high half and the ring sticks at 011
+     - high (plan wording)
+     - The plan names the nodes: every output is the static link inverter after stage 3 (QB); attempt 3's netlist does so
+     - attempt 3's development runs at 3.9 GHz
+     - half-rate clocks at 244 and 269 ps high of 512 ps at ss_hot; ring by three rotated at every corner; not taken into the product (N1)
+
+   * - H2
+     - Half-rate plan: retimers catch the copies' and the ring's data on different edges when the retimer clock delay falls between their two arrival times, which gives a three-phase LO
+     - high
+     - Retimer clock delay set below both arrival times less the hold time, and the two arrivals equalised; the window benched across the clock range at every corner
+     - attempt 3's development runs at 3.0 to 3.9 GHz
+     - met to 3.3 GHz at ss_hot and ss_cold; at 3.5 GHz at ss_hot one phase was 36.2 %, and above it the delayed clock collapsed; not met (N1, ``doc/attempts/lo_margin-3.md``)
+
+   * - H3
+     - Half-rate plan: a preset written as forcing the stage-1 nodes to 011 loads 100 through the inverting stage 1, and TSPC synchronisers do not regenerate, so a marginal release gives a late or mixed preset
+     - high
+     - The preset drives E0's stage-1 node high and those of E1 and E2 low, so the flops load 011; regenerating synchroniser flops not built
+     - attempt 3's development runs, reset 4.5 clocks after the clock starts
+     - 7 to 9 cycles at 3 GHz at every corner, against 10; release phases other than one not run; not taken into the product (N1)
+
+   * - H4
+     - Half-rate plan: the divide-by-two is itself a loop that closes within one fast clock, with 128 ps phases at 3.9 GHz and no budget given
+     - medium
+     - Divider loop kept to QB and its own stage 1, stage-2 and stage-3 devices widened, buffers on the link output
+     - attempt 3's development runs at 3.9 GHz, ss_hot and ss_cold
+     - divider held at 3.9 GHz at both ss corners (59 and 61 ps setup slack); not taken into the product (N1)
+
+   * - H5
+     - Half-rate plan: an RTL model of an unreset divider gives X forever in a reset test
+     - low
+     - None: lo_gen has no RTL model; the divider's phase does not matter to the pattern
+     - none
+     - no action; the finding would apply to a behavioural model only
+
+   * - H6
+     - Half-rate plan: the 1 GHz stretch row needs a 6 GHz clock, 83 ps divider half-periods
+     - low
+     - None: the stretch row stays pending
+     - ``spec1g``
+     - not met at ss corners with the product's ring; stretch_spur_1g stays pending

@@ -21,8 +21,10 @@ The plan takes every feedback loop off the fast clock.
 - Six identical retimers on a delayed fast clock ckr sample those six signals and drive the
   output buffers, so every output edge is a retimer's clock-to-Q.
 
-This was a development design. Its plan was not put to a separate review, and it was not
-taken into the product.
+This was a development design, and it was not taken into the product. Its plan was reviewed
+after the first cut, not before (review table, H1 to H6). The review's main finding (H2), data
+from the ring and from the copies caught on different retimer edges, is the failure seen at
+ss_hot at 3.5 GHz (one phase 36.2 %); above that the retimer clock itself collapsed.
 
 Figures (development bench: lo_gen and the six pre-drivers with 150 fF loads in place of the
 path array, reset released 4.5 clocks after the clock starts, 4 ps steps, schematic, the
