@@ -1,4 +1,3 @@
-# pohx6 build, benches and sign-off
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 VENV := build/venv

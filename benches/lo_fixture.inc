@@ -1,6 +1,3 @@
-* LO test fixture shared by lostart and ringrec: the deck sets the clock and reset
-* sources (VCKP, VCKN, VRST into clkp_source, clkn_source, rst_source).
-
 * SUPPLIES: LO GENERATOR, PRE-DRIVERS, PATH ARRAY
 VGEN vddgen 0 {vdd}
 VDRV vdddrv 0 {vdd}

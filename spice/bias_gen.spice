@@ -1,5 +1,3 @@
-* Gate-bias generator: constant-gm reference, replica loop, matched injection
-
 .subckt bias_gen VDD VSS BIAS_EN GR G0 G1 G2 G3 G4 G5
 
 * REFERENCE, BETA MULTIPLIER IN WEAK INVERSION
