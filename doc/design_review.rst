@@ -194,9 +194,9 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
    * - N7
      - The blocks were run only at the four locked corners, not at the crossings of process, supply, temperature and passives
      - medium
-     - Each block's shortest bench at four crossings; the bias loop's loss of gain at the ff crossings is not fixed yet
+     - Each block's shortest bench at four crossings; the bias loop's loss of gain at the ff crossings is mended by a floor on the injection current (2.5 reference currents out of every node) and wider injection devices
      - ``make crossed``: bias, loop, combiner, slice and lostart at ss 1.32 V -40 C wcs, ff 1.08 V 85 C bcs, ss 1.08 V 85 C bcs, ff 1.32 V -40 C wcs
-     - every row holds at every crossing (bias start-up at most 0.94 us, overshoot at most 0.25 %, combiner image at most -65.0 dBc, LO start-up 3 to 6 cycles); bias loop gain 4.4 dB and below 0 dB at the two ff crossings (``signoff sim``, 2026-12-20, schematic); open, listed (crossed_bias_loop)
+     - every row holds at every crossing (bias start-up at most 0.88 us, overshoot at most 3.98 %, combiner image at most -65.0 dBc, LO start-up 3 to 6 cycles); bias loop gain 19.7 dB or more at every crossing, 29.5 dB or more at every locked corner, phase margin 65.4 deg or more (``signoff sim``, 2026-12-20, schematic; the first run gave 4.4 dB and below 0 dB at the two ff crossings); fixed
 
    * - L1
      - Shift-ring plan: a preset released one clock-to-Q after an edge on a precharged stage-2 node leaves the ring illegal, so the corrector fires forever

@@ -67,15 +67,25 @@ XMA3 mirror mirror VSS VSS sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.6
 XMA4 VCTRL mirror VSS VSS sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * INJECTION, 1:1 INTO EACH NODE
-* the seven gates (700 um2 of MOS capacitance) are the loop's dominant pole
-* W*L 99 um2: pair offset about 0.2 mV sigma on 1.46 kohm; W/L 20 saturates at 1.08 V, 85 C
-XMIR GR VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI0 G0 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI1 G1 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI2 G2 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI3 G3 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI4 G4 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
-XMI5 G5 VCTRL VDD VDD sg13_lv_pmos w=45u l=2.2u ng=4 as=15.3p ad=15.3p ps=92.72u pd=92.72u
+* the seven gates (920 um2 of MOS capacitance) are the loop's dominant pole
+* W*L 132 um2: pair offset about 0.17 mV sigma on 1.46 kohm; W/L 27 stays saturated over the floor at ss, 1.08 V, 85 C, bcs
+XMIR GR VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI0 G0 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI1 G1 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI2 G2 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI3 G3 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI4 G4 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+XMI5 G5 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
+
+* INJECTION FLOOR, 2.5 REFERENCE CURRENTS OUT OF EVERY NODE
+* keeps VCTRL off VDD - |Vtp| where the gate DC meets the baseband common mode (ff, 1.32 V, -40 C)
+XMLR GR bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML0 G0 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML1 G1 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML2 G2 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML3 G3 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML4 G4 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+XML5 G5 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
 
 * ENABLE RAMP
 XME1 enable_bar BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

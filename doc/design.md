@@ -64,15 +64,20 @@ temperature. That is what the short-channel path device needs to hold its gm, wh
 strong inversion (1/(mu R^2)) starved the cold corner. The rppd resistor is 37.5 um long
 (9.7 kohm), set so the tt supply power stays under 40 mW with the extracted core. The replica
 loop copies the reference into the 1:5 replica slice and injects matched currents into the six
-gate nodes and GR. Figures from the bias bench and `make loop` (`signoff sim`, 2026-12-20,
-schematic):
+gate nodes and GR. Every one of those seven nodes also sinks a fixed 2.5 reference currents
+(80/2 um from the reference's gate), so the injection never runs near zero current. Without
+that floor, where the gate DC meets the 0.6 V baseband common mode (ff at 1.32 V and -40 C),
+VCTRL sat near VDD - |Vtp| and the amplifier's input device fell into triode (see Crossed
+corners). The injection devices are 60/2.2 um, so they stay saturated over the floor at ss,
+1.08 V and 85 C with bcs resistors. Figures from the bias bench and `make loop` (`signoff sim`,
+2026-12-20, schematic):
 
 | Corner | Path current a slice device | Gate DC | Start-up | Overshoot | Loop gain | Unity gain | Phase margin |
 |---|---|---|---|---|---|---|---|
-| tt | 2.05 mA | 0.671 V | 0.74 us | 0 % | 26.6 dB | 1.15 MHz | 76.2 deg |
-| ss_hot | 1.88 mA | 0.722 V | 0.71 us | 0.002 % | 26.7 dB | 1.03 MHz | 75.8 deg |
-| ss_cold | 1.22 mA | 0.665 V | 0.55 us | 0 % | 28.5 dB | 1.06 MHz | 76.5 deg |
-| ff_cold | 2.12 mA | 0.626 V | 0.73 us | 0 % | 18.6 dB | 0.93 MHz | 84.8 deg |
+| tt | 2.03 mA | 0.670 V | 0.72 us | 1.87 % | 31.8 dB | 1.30 MHz | 69.5 deg |
+| ss_hot | 1.87 mA | 0.720 V | 0.66 us | 1.07 % | 29.5 dB | 1.02 MHz | 72.2 deg |
+| ss_cold | 1.21 mA | 0.664 V | 0.73 us | 1.42 % | 32.4 dB | 1.17 MHz | 70.4 deg |
+| ff_cold | 2.09 mA | 0.624 V | 0.72 us | 1.25 % | 31.7 dB | 1.39 MHz | 70.4 deg |
 
 The loop gain is measured by Tian's double injection at VCTRL (`model/loop_gain.py`), with the
 loop's real loads: the combiner through its 200 ohm legs, the path array with every switch on,
@@ -157,20 +162,20 @@ capacitors; ff at 1.08 V and 85 C with bcs; ss at 1.08 V and 85 C with bcs; ff a
 
 | Crossing | Bias start-up | Overshoot | Path current | Gate DC | VCTRL | Loop gain, unity, margin | Combiner image | LO cycles, duty, skew |
 |---|---|---|---|---|---|---|---|---|
-| ss 1.32 V -40 C wcs | 0.71 us | 0.25 % | 1.50 mA | 0.680 V | 0.703 V | 32.3 dB, 1.47 MHz, 71.1 deg | -65.0 dBc | 3, 33.47 to 33.50 %, 1.3 ps |
-| ff 1.08 V 85 C bcs | 0.82 us | 0 % | 2.73 mA | 0.692 V | 0.543 V | 4.4 dB, 0.65 MHz, 116.3 deg | -66.2 dBc | 3, 33.42 to 33.46 %, 1.0 ps |
-| ss 1.08 V 85 C bcs | 0.53 us | 0 % | 2.24 mA | 0.764 V | 0.331 V | 22.5 dB, 0.83 MHz, 81.8 deg | -66.3 dBc | 6, 33.00 to 33.40 %, 6.6 ps |
-| ff 1.32 V -40 C wcs | 0.94 us | 0 % | 1.87 mA | 0.605 V | 0.967 V | below 0 dB (no crossing) | -65.0 dBc | 3, 33.48 to 33.53 %, 0.6 ps |
+| ss 1.32 V -40 C wcs | 0.67 us | 3.98 % | 1.49 mA | 0.679 V | 0.664 V | 36.0 dB, 1.56 MHz, 65.4 deg | -65.0 dBc | 3, 33.47 to 33.50 %, 1.3 ps |
+| ff 1.08 V 85 C bcs | 0.76 us | 0.64 % | 2.62 mA | 0.681 V | 0.488 V | 19.7 dB, 1.02 MHz, 77.5 deg | -66.2 dBc | 3, 33.42 to 33.46 %, 1.0 ps |
+| ss 1.08 V 85 C bcs | 0.72 us | 0 % | 2.23 mA | 0.762 V | 0.300 V | 21.4 dB, 0.72 MHz, 82.1 deg | -66.3 dBc | 6, 33.00 to 33.40 %, 6.6 ps |
+| ff 1.32 V -40 C wcs | 0.88 us | 0.80 % | 1.73 mA | 0.593 V | 0.846 V | 30.4 dB, 1.22 MHz, 71.0 deg | -65.0 dBc | 3, 33.48 to 33.53 %, 0.6 ps |
 
-The bias rows (start-up, overshoot), the combiner row and LO start-up hold at every crossing.
-The bias loop gain does not: at the two ff crossings the gate DC lies close to the 0.6 V
-baseband common mode, so the injection current is small, VCTRL sits near VDD - |Vtp| and the
-amplifier's input device XMA1 is left in triode. At ff 1.32 V -40 C with wcs resistors the
-loop gain is below 0 dB at every frequency, so the loop no longer holds the replica drain at
-its target. This is listed in `signoff/pending` (crossed_bias_loop); it needs an amplifier
-stage with more headroom or a floor on the injection current. At ss 1.08 V 85 C with bcs the
-injection source has about 0.3 V across it, near its saturation edge, with 22.5 dB of loop
-gain left.
+Every row holds at every crossing. The first run of these crossings found the bias loop's gain
+at 4.4 dB (ff 1.08 V 85 C bcs) and below 0 dB at every frequency (ff 1.32 V -40 C wcs): there
+the gate DC lay close to the 0.6 V baseband common mode, so the injection current was near
+zero, VCTRL sat near VDD - |Vtp| (0.967 V at 1.32 V) and the amplifier's input device XMA1 was
+in triode. The injection floor (Bias generator) mends it: the loop gain is now 19.7 dB or more
+at every crossing and 29.5 dB or more at every locked corner. The bias and loop figures above
+are from runs after that change (`make crossed`, bias and loop benches, `signoff sim`,
+2026-12-20); the combiner and LO columns are from the first run, whose benches do not contain
+the bias generator.
 
 The slice bench (path array level chain, fed its gate DC as a parameter; the bias of the
 34.5 um resistor, run of the same date) at each crossing's own bias gate DC gave chain levels of
