@@ -189,7 +189,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - high
      - None yet: held against the 1.65 V to which the kit's process specification states the device; a reference holding gm rather than current would cut the current at ff_cold
      - ``make stress`` at every corner and both fLO
-     - transconductor VDS 1.774 V at ff_cold and 50 MHz, 1.637 V at ff_cold and 500 MHz, extracted core (``signoff sim``, 2026-12-20); every other figure under 1.65 V; open, listed (device_stress)
+     - transconductor VDS 1.754 V at ff_cold and 50 MHz (1.774 V before the injection floor), 1.637 V at ff_cold and 500 MHz, extracted core (``signoff sim``, 2026-12-20); every other figure under 1.65 V; open, listed (device_stress)
 
    * - N7
      - The blocks were run only at the four locked corners, not at the crossings of process, supply, temperature and passives
