@@ -78,14 +78,15 @@ XMI4 G4 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72
 XMI5 G5 VCTRL VDD VDD sg13_lv_pmos w=60u l=2.2u ng=4 as=20.4p ad=20.4p ps=122.72u pd=122.72u
 
 * INJECTION FLOOR, 2.5 REFERENCE CURRENTS OUT OF EVERY NODE
-* keeps VCTRL off VDD - |Vtp| where the gate DC meets the baseband common mode (ff, 1.32 V, -40 C)
-XMLR GR bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML0 G0 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML1 G1 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML2 G2 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML3 G3 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML4 G4 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
-XML5 G5 bias_n VSS VSS sg13_lv_nmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u
+* keeps VCTRL off VDD - |Vtp| where the gate DC meets the baseband common mode (ff, 1.32 V, -40 C);
+* 4 um long, so each sink's mismatch moves its node by about 0.2 mV sigma
+XMLR GR bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML0 G0 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML1 G1 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML2 G2 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML3 G3 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML4 G4 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
+XML5 G5 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44u pd=325.44u
 
 * ENABLE RAMP
 XME1 enable_bar BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -65,7 +65,7 @@ strong inversion (1/(mu R^2)) starved the cold corner. The rppd resistor is 37.5
 (9.7 kohm), set so the tt supply power stays under 40 mW with the extracted core. The replica
 loop copies the reference into the 1:5 replica slice and injects matched currents into the six
 gate nodes and GR. Every one of those seven nodes also sinks a fixed 2.5 reference currents
-(80/2 um from the reference's gate), so the injection never runs near zero current. Without
+(160/4 um from the reference's gate, long for matching), so the injection never runs near zero current. Without
 that floor, where the gate DC meets the 0.6 V baseband common mode (ff at 1.32 V and -40 C),
 VCTRL sat near VDD - |Vtp| and the amplifier's input device fell into triode (see Crossed
 corners). The injection devices are 60/2.2 um, so they stay saturated over the floor at ss,

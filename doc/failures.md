@@ -195,7 +195,7 @@ simulations at tt unless stated.
 - Cause: the gate DC there lies close to the 0.6 V baseband common mode, so the injection
   current is small, VCTRL sits near VDD - |Vtp| and the amplifier's input device XMA1 is in
   triode.
-- Fix: every gate node and GR sinks a fixed 2.5 reference currents (80/2 um), so the injection
+- Fix: every gate node and GR sinks a fixed 2.5 reference currents (160/4 um), so the injection
   never runs near zero, and the injection devices grew from 45/2.2 to 60/2.2 um so they stay
   saturated over that floor at ss 1.08 V 85 C bcs. A floor of one reference current gave
   7.9 dB at ff 1.32 V -40 C wcs; two with the old injection devices cut ss 1.08 V 85 C bcs to
