@@ -29,7 +29,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - high
      - The replica loop in bias_gen injects matched currents into the six gate nodes and GR
      - ``bias`` bench gate DC at every corner; ``spec500`` wanted tone at ss_cold
-     - gate DC 0.671, 0.722, 0.665, 0.626 V and path current 2.05, 1.88, 1.22, 2.12 mA a slice device at tt, ss_hot, ss_cold, ff_cold (weak-inversion reference, see N4); spec500 wanted -0.41 dBm at ss_cold on the extracted core, sign-off run of 2026-12-20; fixed
+     - gate DC 0.669, 0.719, 0.663, 0.623 V and path current 2.03, 1.87, 1.21, 2.08 mA a slice device at tt, ss_hot, ss_cold, ff_cold (weak-inversion reference, see N4; injection floor, see N7); spec500 wanted -0.54 dBm at ss_cold on the extracted core, sign-off run of 2026-12-20; fixed
 
    * - R3
      - Make-up from the opposite I leg loads the I legs 31 % harder than the Q legs (-39 dBc image)
@@ -50,7 +50,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - high
      - Both losses budgeted; the slice bench closes the chain; transconductors and switches widened
      - ``make slice`` at 50 and 500 MHz; ``spec500`` wanted tone at every corner
-     - chain -0.80 dBm at 500 MHz and +1.95 dBm at 50 MHz (tt, 2026-12-19); whole IP on the extracted core +1.36 dBm at tt and worst -0.52 dBm at ss_hot (3.5 dB over the limit), sign-off run of 2026-12-20; fixed
+     - chain -0.80 dBm at 500 MHz and +1.95 dBm at 50 MHz (tt, 2026-12-19); whole IP on the extracted core +1.28 dBm at tt and worst -0.90 dBm at ss_hot (3.1 dB over the limit), sign-off run of e28f670 (2026-12-20); fixed
 
    * - R6
      - Opening every switch while the chokes carry current kicks the drains by volts
@@ -64,7 +64,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Path device W*L = 19.2 um2 (three slices of 32 x 0.2 um); injection offsets below that
      - ``mc`` prints ``loft_dbc`` for each of 8 samples
-     - loft_dbc -43.1 to -57.3 dBc over the 8 samples, power mean -45.5 dBc, extracted core, sign-off run of 2026-12-20 (-45.2 to -53.0 dBc, mean -48.1 dBc on the schematic core of 2026-12-19); fixed, with 1.5 dB left on the -44 dBc budget
+     - loft_dbc -40.6 to -53.5 dBc over the 8 samples, power mean -44.8 dBc, extracted core, sign-off run of e28f670 (2026-12-20), after the bias generator's injection floor (-43.1 to -57.3 dBc, mean -45.5 dBc before it; -45.2 to -53.0 dBc, mean -48.1 dBc on the schematic core of 2026-12-19); fixed, with 0.8 dB left on the -44 dBc budget
 
    * - R8
      - Six shared gate and LO nets inside the core force a redraw for 18 paths
@@ -78,7 +78,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches
      - doc/ci-minutes.md, measured on the whole run
-     - 320 CPU minutes and 45 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 4d86920 (2026-12-20), faults included, on a machine whose threads run about 4.5 times slower than the one of the first table (spec500 on the schematic at tt: 8.3 against 1.8 minutes); 67 CPU minutes and 9.6 minutes on 8 cores on that machine for the first cut; open: above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
+     - 230 CPU minutes and 33 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of e28f670 (2026-12-20; 320 and 45 for the run of 4d86920, with other simulations sharing the machine), faults included, on a machine whose threads run about 4.5 times slower than the one of the first table (spec500 on the schematic at tt: 8.3 against 1.8 minutes); 67 CPU minutes and 9.6 minutes on 8 cores on that machine for the first cut; open: above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
@@ -175,7 +175,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - high
      - Beta multiplier in weak inversion (current as kT/q / R) and 8 % more current at tt, within the 40 mW power limit
      - ``spec500`` wanted tone and power on the extracted core at every corner
-     - wanted +1.36, -0.52, -0.41, +2.79 dBm at tt, ss_hot, ss_cold, ff_cold; power 37.4 mW at tt, sign-off run; fixed (at least 3.5 dB over the limit)
+     - wanted +1.28, -0.90, -0.54, +2.69 dBm at tt, ss_hot, ss_cold, ff_cold; power 38.3 mW at tt, sign-off run of e28f670; fixed (at least 3.1 dB over the limit)
 
    * - N5
      - The bias loop's stability was shown only by a step test
@@ -196,7 +196,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - medium
      - Each block's shortest bench at four crossings; the bias loop's loss of gain at the ff crossings is mended by a floor on the injection current (2.5 reference currents out of every node) and wider injection devices
      - ``make crossed``: bias, loop, combiner, slice and lostart at ss 1.32 V -40 C wcs, ff 1.08 V 85 C bcs, ss 1.08 V 85 C bcs, ff 1.32 V -40 C wcs
-     - every row holds at every crossing (bias start-up at most 0.88 us, overshoot at most 3.98 %, combiner image at most -65.0 dBc, LO start-up 3 to 6 cycles); bias loop gain 19.7 dB or more at every crossing, 29.5 dB or more at every locked corner, phase margin 65.4 deg or more (``signoff sim``, 2026-12-20, schematic; the first run gave 4.4 dB and below 0 dB at the two ff crossings); fixed
+     - every row holds at every crossing (bias start-up at most 1.21 us, overshoot at most 3.49 %, combiner image at most -65.0 dBc, LO start-up 3 to 6 cycles); bias loop gain 18.0 dB or more at every crossing, 29.6 dB or more at every locked corner, phase margin 66.5 deg or more (``signoff sim``, 2026-12-20, schematic; the first run gave 4.4 dB and below 0 dB at the two ff crossings); fixed
 
    * - L1
      - Shift-ring plan: a preset released one clock-to-Q after an edge on a precharged stage-2 node leaves the ring illegal, so the corrector fires forever

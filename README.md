@@ -26,40 +26,42 @@ circuit serves many bands with no filter and no trim.
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/pohx6.toml` and
-`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 320 CPU minutes, 45 minutes on 8 cores, `doc/ci-minutes.md`),
+`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 230 CPU minutes, 33 minutes on 8 cores, `doc/ci-minutes.md`),
 fBB = fLO/32, one baseband period. Source: "extracted" rows simulate the drawn path array's
 C-only extraction with the other blocks as schematics; "schematic" rows simulate transistors
 with estimated wire loads only.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.36 | -0.52 | -0.41 | +2.79 | extracted | spec500 |
-| spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -49.8 | -51.4 | -43.0 | -47.4 | extracted | spec500 |
-| spur_50m: the same at fLO 50 MHz | <= -35 dBc | -47.5 | -50.3 | -41.3 | -44.7 | extracted | spec50 |
-| spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -43.1 (samples -47.9 to -43.1) | | | | extracted core | mc |
-| power: supply power, fLO 500 MHz | <= 40 mW (tt) | 37.4 | 30.0 | 22.3 | 44.1 | extracted | spec500 |
+| wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.28 | -0.90 | -0.54 | +2.69 | extracted | spec500 |
+| spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -50.2 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
+| spur_50m: the same at fLO 50 MHz | <= -35 dBc | -47.9 | -54.4 | -41.9 | -45.0 | extracted | spec50 |
+| spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -40.6 (samples -46.7 to -40.6) | | | | extracted core | mc |
+| power: supply power, fLO 500 MHz | <= 40 mW (tt) | 38.3 | 30.7 | 22.9 | 44.9 | extracted | spec500 |
 | lo_startup: cycles, RST released at 0.1, 0.5, 0.9 of a clock | <= 10 | 3 | 6 | 6 | 3 | schematic | lostart |
-| function_tt: the whole circuit at tt | >= -4 dBm | +1.36 | | | | extracted | spec500 |
-| bias_startup: settling after supply ramp and EN | <= 2 us | 0.74 | 0.71 | 0.55 | 0.73 | schematic | bias |
-| bias_stability: overshoot of the loop's control node | <= 10 % | 0 | 0.002 | 0 | 0 | schematic | bias |
+| function_tt: the whole circuit at tt | >= -4 dBm | +1.28 | | | | extracted | spec500 |
+| bias_startup: settling after supply ramp and EN | <= 2 us | 0.95 | 1.18 | 0.97 | 1.00 | schematic | bias |
+| bias_stability: overshoot of the loop's control node | <= 10 % | 1.76 | 0.89 | 1.60 | 1.62 | schematic | bias |
 | model_agreement | <= 2 dB | not built | | | | | mc |
 | logic_bench, logic_reset, flow_* | | not built | | | | | |
-| spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | +27.5 | +41.1 | +40.9 | -47.7 | extracted | spec1g |
+| spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | +27.3 | +41.1 | +40.9 | -48.2 | extracted | spec1g |
 | lo_margin (project, pending): cycles with a 3.9 GHz clock | <= 10 | 3 | 999 | 999 | 3 | schematic | lostart39 |
 | ring_recovery (project): forced states and late clock, worst | <= 10 | 5 | 6 | 6 | 5 | schematic | ringrec |
 | combiner_image (project): combiner image sequence | <= -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
 | core_skew (project, pu_core): LO arrival spread at the switch gates | <= 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
 
-Other figures of the same run at tt, 500 MHz: image -61.2 dBc, LO feedthrough -82.9 dBc, drain
-peak 1.47 V (1.65 V at ff_cold, 1.78 V at ff_cold and 50 MHz; the kit's process specification
+Other figures of the same run at tt, 500 MHz: image -62.9 dBc, LO feedthrough -86.4 dBc, drain
+peak 1.47 V (1.64 V at ff_cold, 1.76 V at ff_cold and 50 MHz; the kit's process specification
 states the thin-oxide MOS to 1.65 V, so the 50 MHz figure is listed in `signoff/pending`). From
 lostart: LO duty 33.43 to 33.45 % and skew 1.1 ps at tt (32.84 to 33.09 % at ss_cold, 6.6 ps at
 ss_hot), pre-driver edges 31 ps at tt, 46 ps at ss_hot and 22 ps at ff_cold (10 to 90 %). The
 power row holds at tt only; the other corners are shown for reference. In the mismatch run the
-worst product of most samples is the LO feedthrough (-43.1 to -57.3 dBc), and the image lies
-between -47.1 and -63.8 dBc.
+worst product of five samples in eight is the LO feedthrough (-40.6 to -53.5 dBc over the
+samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's injection floor
+(design notes, Bias generator) cost about 2.5 dB of that mismatch figure and 0.9 mW at tt, and
+keeps the bias loop's gain at 18 dB or more at the crossed corners.
 
-The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-49.8 and -43.0 dBc), which
+The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc), which
 follows the LO duty's distance from 1/3. The LO generator holds its pattern with a 3 GHz clock
 at every corner, but with a 3.9 GHz clock (the 30 % margin of the plan) only at tt and ff_cold:
 its limit at ss_hot is 3.1 to 3.2 GHz, and three attempts at a faster structure are recorded

@@ -46,10 +46,10 @@ sign-off run of 2026-12-20 (schematic LO, extracted core in the spectrum benches
 
 | Corner | Start-up | Duty | Skew | Edges fall, rise (10 to 90 %) | lo_gen, lo_drv power | 3fLO+3fBB at 500 MHz, 50 MHz |
 |---|---|---|---|---|---|---|
-| tt | 3 cycles | 33.43 to 33.45 % | 1.1 ps | 31.0, 30.7 ps | 3.8, 3.5 mW | -49.8, -47.5 dBc |
-| ss_hot | 6 cycles | 32.97 to 33.37 % | 6.6 ps | 45.6, 44.5 ps | 2.8, 2.8 mW | -51.9, -50.3 dBc |
-| ss_cold | 6 cycles | 32.84 to 33.09 % | 3.5 ps | 41.4, 39.6 ps | 2.9, 2.8 mW | -43.0, -41.3 dBc |
-| ff_cold | 3 cycles | 33.47 to 33.51 % | 0.6 ps | 22.2, 21.7 ps | 4.9, 4.5 mW | -47.4, -44.7 dBc |
+| tt | 3 cycles | 33.43 to 33.45 % | 1.1 ps | 31.0, 30.7 ps | 3.8, 3.5 mW | -50.2, -47.9 dBc |
+| ss_hot | 6 cycles | 32.97 to 33.37 % | 6.6 ps | 45.6, 44.5 ps | 2.8, 2.8 mW | -55.0, -54.4 dBc |
+| ss_cold | 6 cycles | 32.84 to 33.09 % | 3.5 ps | 41.4, 39.6 ps | 2.9, 2.8 mW | -43.7, -41.9 dBc |
+| ff_cold | 3 cycles | 33.47 to 33.51 % | 0.6 ps | 22.2, 21.7 ps | 4.9, 4.5 mW | -47.6, -45.0 dBc |
 
 The product follows the duty's distance from 1/3 and the baseband third-order distortion of the
 transconductors; it is the worst product at tt, ss_cold and ff_cold. The pre-driver's edges now span 22 to
@@ -74,11 +74,13 @@ corners). The injection devices are 60/2.2 um, so they stay saturated over the f
 
 | Corner | Path current a slice device | Gate DC | Start-up | Overshoot | Loop gain | Unity gain | Phase margin |
 |---|---|---|---|---|---|---|---|
-| tt | 2.03 mA | 0.670 V | 0.72 us | 1.87 % | 31.8 dB | 1.30 MHz | 69.5 deg |
-| ss_hot | 1.87 mA | 0.720 V | 0.66 us | 1.07 % | 29.5 dB | 1.02 MHz | 72.2 deg |
-| ss_cold | 1.21 mA | 0.664 V | 0.73 us | 1.42 % | 32.4 dB | 1.17 MHz | 70.4 deg |
-| ff_cold | 2.09 mA | 0.624 V | 0.72 us | 1.25 % | 31.7 dB | 1.39 MHz | 70.4 deg |
+| tt | 2.03 mA | 0.669 V | 0.95 us | 1.76 % | 32.5 dB | 1.33 MHz | 70.4 deg |
+| ss_hot | 1.87 mA | 0.719 V | 1.18 us | 0.89 % | 29.6 dB | 1.00 MHz | 73.5 deg |
+| ss_cold | 1.21 mA | 0.663 V | 0.97 us | 1.60 % | 33.2 dB | 1.24 MHz | 71.0 deg |
+| ff_cold | 2.08 mA | 0.623 V | 1.00 us | 1.62 % | 32.9 dB | 1.45 MHz | 71.0 deg |
 
+The floor's sinks put 4480 um2 of gate on the reference's gate node, which slows the
+reference's start-up from 0.55 to 0.74 us to 0.95 to 1.18 us; the bias_startup row allows 2 us.
 The loop gain is measured by Tian's double injection at VCTRL (`model/loop_gain.py`), with the
 loop's real loads: the combiner through its 200 ohm legs, the path array with every switch on,
 and the wire capacitors. The dominant pole is the seven injection gates.
@@ -163,17 +165,17 @@ capacitors; ff at 1.08 V and 85 C with bcs; ss at 1.08 V and 85 C with bcs; ff a
 
 | Crossing | Bias start-up | Overshoot | Path current | Gate DC | VCTRL | Loop gain, unity, margin | Combiner image | LO cycles, duty, skew |
 |---|---|---|---|---|---|---|---|---|
-| ss 1.32 V -40 C wcs | 0.67 us | 3.98 % | 1.49 mA | 0.679 V | 0.664 V | 36.0 dB, 1.56 MHz, 65.4 deg | -65.0 dBc | 3, 33.47 to 33.50 %, 1.3 ps |
-| ff 1.08 V 85 C bcs | 0.76 us | 0.64 % | 2.62 mA | 0.681 V | 0.488 V | 19.7 dB, 1.02 MHz, 77.5 deg | -66.2 dBc | 3, 33.42 to 33.46 %, 1.0 ps |
-| ss 1.08 V 85 C bcs | 0.72 us | 0 % | 2.23 mA | 0.762 V | 0.300 V | 21.4 dB, 0.72 MHz, 82.1 deg | -66.3 dBc | 6, 33.00 to 33.40 %, 6.6 ps |
-| ff 1.32 V -40 C wcs | 0.88 us | 0.80 % | 1.73 mA | 0.593 V | 0.846 V | 30.4 dB, 1.22 MHz, 71.0 deg | -65.0 dBc | 3, 33.48 to 33.53 %, 0.6 ps |
+| ss 1.32 V -40 C wcs | 1.03 us | 3.49 % | 1.49 mA | 0.679 V | 0.636 V | 36.9 dB, 1.64 MHz, 66.5 deg | -65.0 dBc | 3, 33.47 to 33.50 %, 1.3 ps |
+| ff 1.08 V 85 C bcs | 0.87 us | 0.75 % | 2.61 mA | 0.680 V | 0.475 V | 21.9 dB, 1.03 MHz, 77.0 deg | -66.2 dBc | 3, 33.42 to 33.46 %, 1.0 ps |
+| ss 1.08 V 85 C bcs | 1.21 us | 0 % | 2.21 mA | 0.761 V | 0.279 V | 18.0 dB, 0.66 MHz, 85.4 deg | -66.3 dBc | 6, 33.00 to 33.40 %, 6.6 ps |
+| ff 1.32 V -40 C wcs | 1.18 us | 1.50 % | 1.73 mA | 0.593 V | 0.822 V | 32.6 dB, 1.33 MHz, 70.8 deg | -65.0 dBc | 3, 33.48 to 33.53 %, 0.6 ps |
 
 Every row holds at every crossing. The first run of these crossings found the bias loop's gain
 at 4.4 dB (ff 1.08 V 85 C bcs) and below 0 dB at every frequency (ff 1.32 V -40 C wcs): there
 the gate DC lay close to the 0.6 V baseband common mode, so the injection current was near
 zero, VCTRL sat near VDD - |Vtp| (0.967 V at 1.32 V) and the amplifier's input device XMA1 was
-in triode. The injection floor (Bias generator) mends it: the loop gain is now 19.7 dB or more
-at every crossing and 29.5 dB or more at every locked corner. The bias and loop figures above
+in triode. The injection floor (Bias generator) mends it: the loop gain is now 18.0 dB or more
+at every crossing and 29.6 dB or more at every locked corner. The bias and loop figures above
 are from runs after that change (`make crossed`, bias and loop benches, `signoff sim`,
 2026-12-20); the combiner and LO columns are from the first run, whose benches do not contain
 the bias generator.

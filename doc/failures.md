@@ -199,8 +199,10 @@ simulations at tt unless stated.
   never runs near zero, and the injection devices grew from 45/2.2 to 60/2.2 um so they stay
   saturated over that floor at ss 1.08 V 85 C bcs. A floor of one reference current gave
   7.9 dB at ff 1.32 V -40 C wcs; two with the old injection devices cut ss 1.08 V 85 C bcs to
-  12.2 dB. Loop gain now 19.7 dB or more at every crossing and 29.5 dB or more at every locked
-  corner (`make crossed`, `make loop`, 2026-12-20, schematic).
+  12.2 dB. Loop gain now 18.0 dB or more at every crossing and 29.6 dB or more at every locked
+  corner (`make crossed`, `make loop`, 2026-12-20, schematic). The floor costs some matching:
+  the worst mismatch sample went from -43.1 to -40.6 dBc (LO feedthrough), see the review
+  table, R7.
 
 ## Drain above the devices' rating at 50 MHz, ff_cold
 - Symptom: the transconductors' drain-source voltage peaks at 1.77 V at ff_cold with fLO
