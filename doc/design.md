@@ -130,7 +130,7 @@ array's internal nodes saved and prints the largest magnitude of each voltage ov
 baseband period, across the 18 slices. The table comes from `signoff sim` runs of 2026-12-20 on
 the schematic core with a 34.5 um bias resistor (8 % more path current than the final 37.5 um)
 and the first pre-driver; the two rows marked "final" were run again on the extracted core with
-the design before the injection floor of the bias generator, and the last row with it:
+the design before the injection floor of the bias generator, and the last row with its first cut (80/2 um sinks; the final 160/4 um sinks draw the same current):
 
 | fLO, corner | MA/MB VDS | MA/MB VGD | MA/MB VGS | SA/SB VDS | SA/SB VGS | Inverter VDS, VGS |
 |---|---|---|---|---|---|---|
@@ -144,7 +144,7 @@ the design before the injection floor of the bias generator, and the last row wi
 | 50 MHz, ss_cold | 1.423 V | 0.898 V | 0.911 V | 0.690 V | 1.141 V | 1.15 V |
 | 50 MHz, ff_cold | 1.778 V | 1.296 V | 0.932 V | 0.766 V | 1.372 V | 1.37 V |
 | 50 MHz, ff_cold, final | 1.774 V | 1.301 V | 0.825 V | 0.674 V | 1.358 V | 1.37 V |
-| 50 MHz, ff_cold, injection floor | 1.754 V | 1.279 V | 0.801 V | 0.665 V | 1.358 V | 1.36 V |
+| 50 MHz, ff_cold, injection floor (80/2 um sinks) | 1.754 V | 1.279 V | 0.801 V | 0.665 V | 1.358 V | 1.36 V |
 
 The SG13G2 Process Specification (section 1, General Information) gives the thin-oxide MOS a
 1.2 V nominal supply; its tables in sections 2.1 (NMOS) and 2.2 (PMOS) are stated for VGS up
