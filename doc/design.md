@@ -130,7 +130,7 @@ array's internal nodes saved and prints the largest magnitude of each voltage ov
 baseband period, across the 18 slices. The table comes from `signoff sim` runs of 2026-12-20 on
 the schematic core with a 34.5 um bias resistor (8 % more path current than the final 37.5 um)
 and the first pre-driver; the two rows marked "final" were run again on the extracted core with
-the design before the injection floor of the bias generator, and the last row with its first cut (80/2 um sinks; the final 160/4 um sinks draw the same current):
+the design before the injection floor of the bias generator, and the last row with its first cut (80/2 um sinks; with the final 160/4 um sinks the path current at ff_cold is 2.08 against 2.09 mA a slice device):
 
 | fLO, corner | MA/MB VDS | MA/MB VGD | MA/MB VGS | SA/SB VDS | SA/SB VGS | Inverter VDS, VGS |
 |---|---|---|---|---|---|---|
