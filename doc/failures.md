@@ -215,7 +215,8 @@ simulations at tt unless stated.
 
 ## Half-rate clock with a 126 ps low phase (LO attempt 3)
 - Symptom: in the half-rate LO of attempt 3, the ring by three ran at the wrong period and the
-  reset preset never fired at ss_hot with a 3.9 GHz clock.
+  reset preset never fired at ss_hot with a 3.9 GHz clock (development runs of attempt 3 on
+  its own bench, schematic, 2026-12-20, as are the figures of the next entries).
 - Cause: the TSPC divider's QB falls in one stage and rises in two, and its buffer chain added
   to the difference, so the half-rate clock was low for 126 ps of 512 ps. Stage 2 could not
   precharge and stage 1 could not settle in that time.
@@ -236,3 +237,22 @@ simulations at tt unless stated.
   (the last, loaded by six retimers, the most), until the 128 ps pulses vanished. Drivers of
   18 um in one finger were slower still.
 - Fix: none in the product. The attempt was not taken (`doc/attempts/lo_margin-3.md`).
+
+## Pulse clocks from the divider's evaluation node (LO attempt 3, dropped)
+- Symptom: half-rate clocks made as pulses from copies of the divider's stage-2 node (one foot
+  on the divider's stage-1 node, the other on its complement) gave aligned edges at tt and
+  ff_cold, but at ss with a 3.9 GHz clock the pulses reached 0.39 V or stayed flat, and a
+  variant with an inverter on the foot lost the pattern at ff_cold with a 3 GHz clock.
+- Cause: each pulse lasts only the clock's high phase, which three inverters at ss could not
+  pass at full swing, and the complementary foot came from a stage that settles only while
+  the clock is low.
+- Fix: none for the pulses; the half-rate clocks were taken from the divider's QB and link
+  outputs instead (`doc/attempts/lo_margin-3.md`).
+
+## Mismatch figure lost to the injection floor
+- Symptom: with the bias generator's injection floor drawn as 80/2 um sinks, the worst
+  mismatch sample went from -43.1 to -39.8 dBc (LO feedthrough), sign-off run of 557cc45.
+- Cause: the injection sources carry the floor on top of their old current, so their
+  mismatch moves each gate node further, and the sinks add mismatch of their own.
+- Fix: sinks 160/4 um (half the sigma): -40.6 dBc in the sign-off run of e28f670. The
+  rest is the price of the floor and stays within the -30 dBc row.
