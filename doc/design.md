@@ -35,14 +35,15 @@ as a first cut, and lost its pattern at the ss corners even at 3 GHz. A third st
 ring by three on a half-rate clock with six full-rate retimers, held every loop at 3.9 GHz but
 not the retimers, whose delayed clock collapsed at ss above 3.5 GHz. Even a plain shift
 through the product's TSPC flop takes about 258 ps at ss_hot, more than the 256 ps clock
-period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays in
-`signoff/pending` with its best figure. The pulse is still a
-flop output whose duty is trimmed at tt by a skewed output buffer, so the duty moves with the
-corners; that item is listed too.
+period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays
+in `signoff/pending` with its best figure. The pulse is still a flop output whose duty is
+trimmed at tt by a skewed output buffer, so the duty moves with the corners; that item is
+listed too.
 
 Figures of the LO generator and pre-driver from lostart at 3 GHz (every release phase gives the
 same duty, skew and edges) and the 3fLO+3fBB product read from the spectrum records, from the
-sign-off run of 2026-12-20 (schematic LO, extracted core in the spectrum benches):
+sign-off runs of 2026-12-20 (schematic LO, extracted core in the spectrum benches; the
+3fLO+3fBB column from the run of e28f670, with the bias generator's injection floor):
 
 | Corner | Start-up | Duty | Skew | Edges fall, rise (10 to 90 %) | lo_gen, lo_drv power | 3fLO+3fBB at 500 MHz, 50 MHz |
 |---|---|---|---|---|---|---|
@@ -65,12 +66,11 @@ strong inversion (1/(mu R^2)) starved the cold corner. The rppd resistor is 37.5
 (9.7 kohm), set so the tt supply power stays under 40 mW with the extracted core. The replica
 loop copies the reference into the 1:5 replica slice and injects matched currents into the six
 gate nodes and GR. Every one of those seven nodes also sinks a fixed 2.5 reference currents
-(160/4 um from the reference's gate, long for matching), so the injection never runs near zero current. Without
-that floor, where the gate DC meets the 0.6 V baseband common mode (ff at 1.32 V and -40 C),
-VCTRL sat near VDD - |Vtp| and the amplifier's input device fell into triode (see Crossed
-corners). The injection devices are 60/2.2 um, so they stay saturated over the floor at ss,
-1.08 V and 85 C with bcs resistors. Figures from the bias bench and `make loop` (`signoff sim`,
-2026-12-20, schematic):
+(160/4 um from the reference's gate, long for matching), so the injection never runs near zero
+current; that keeps the loop's gain at the fast crossings (see Crossed corners). The injection
+devices are 60/2.2 um, so they stay saturated over the floor at ss, 1.08 V and 85 C with bcs
+resistors. Figures from the bias bench and `make loop` (`signoff sim`, 2026-12-20,
+schematic):
 
 | Corner | Path current a slice device | Gate DC | Start-up | Overshoot | Loop gain | Unity gain | Phase margin |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +130,9 @@ array's internal nodes saved and prints the largest magnitude of each voltage ov
 baseband period, across the 18 slices. The table comes from `signoff sim` runs of 2026-12-20 on
 the schematic core with a 34.5 um bias resistor (8 % more path current than the final 37.5 um)
 and the first pre-driver; the two rows marked "final" were run again on the extracted core with
-the design before the injection floor of the bias generator, and the last row with its first cut (80/2 um sinks; with the final 160/4 um sinks the path current at ff_cold is 2.08 against 2.09 mA a slice device):
+the design before the injection floor of the bias generator, and the last row with the floor's
+first cut (80/2 um sinks; with the final 160/4 um sinks the path current at ff_cold is 2.08
+against 2.09 mA a slice device):
 
 | fLO, corner | MA/MB VDS | MA/MB VGD | MA/MB VGS | SA/SB VDS | SA/SB VGS | Inverter VDS, VGS |
 |---|---|---|---|---|---|---|
@@ -150,8 +152,9 @@ The SG13G2 Process Specification (section 1, General Information) gives the thin
 1.2 V nominal supply; its tables in sections 2.1 (NMOS) and 2.2 (PMOS) are stated for VGS up
 to 1.65 V at 125 C, and the drain breakdown BVDSS of the 0.13 um NMOS is at least 2.0 V. It
 states no separate operating limit for VDS, so we hold every voltage to 1.65 V. The
-transconductors' VDS at ff_cold and fLO 50 MHz, 1.754 V in the present design, lies above 1.65 V
-(below BVDSS); at 500 MHz, ff_cold it is 1.637 V, 13 mV inside. Every other figure is inside. The excess is listed
+transconductors' VDS at ff_cold and fLO 50 MHz, 1.754 V in the present design, lies above
+1.65 V (below BVDSS); at 500 MHz, ff_cold it is 1.637 V, 13 mV inside. Every other figure is
+inside. The excess is listed
 in `signoff/pending` (device_stress). A reference that held gm rather than current constant would
 cut the path current at ff_cold, where 1.25 mA gives the tt gm.
 
