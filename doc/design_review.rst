@@ -259,12 +259,12 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - high (plan wording)
      - The plan names the nodes: every output is the static link inverter after stage 3 (QB); attempt 3's netlist does so
      - attempt 3's development runs at 3.9 GHz
-     - half-rate clocks at 244 and 269 ps high of 512 ps at ss_hot; ring by three rotated at every corner; not taken into the product (N1)
+     - half-rate clocks 244 ps high and 269 ps low of 512 ps at ss_hot; ring by three rotated at every corner with a 3.9 GHz clock; not taken into the product (N1)
 
    * - H2
      - Half-rate plan: retimers catch the copies' and the ring's data on different edges when the retimer clock delay falls between their two arrival times, which gives a three-phase LO
      - high
-     - Retimer clock delay set below both arrival times less the hold time, and the two arrivals equalised; the window benched across the clock range at every corner
+     - Retimer clock delay set below both arrival times less the hold time, and the two arrivals equalised; the windows benched at 3.0 to 3.9 GHz at every corner (lower clock rates not run)
      - attempt 3's development runs at 3.0 to 3.9 GHz
      - met to 3.3 GHz at ss_hot and ss_cold; at 3.5 GHz at ss_hot one phase was 36.2 %, and above it the delayed clock collapsed; not met (N1, ``doc/attempts/lo_margin-3.md``)
 
