@@ -78,7 +78,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches
      - doc/ci-minutes.md, measured on the whole run
-     - 230 CPU minutes and 33 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of e28f670 (2026-12-20; 320 and 45 for the run of 4d86920, with other simulations sharing the machine), faults included, on a machine whose threads run about 4.5 times slower than the one of the first table (spec500 on the schematic at tt: 8.3 against 1.8 minutes); 67 CPU minutes and 9.6 minutes on 8 cores on that machine for the first cut; open: above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
+     - 200 CPU minutes and 28 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 98fac9a (2026-12-20; 230 and 33 for e28f670, 320 and 45 for 4d86920, with other simulations sharing the machine), faults included, on a machine whose threads run about 4.5 times slower than the one of the first table (spec500 on the schematic at tt: 8.3 against 1.8 minutes); 67 CPU minutes and 9.6 minutes on 8 cores on that machine for the first cut; open: above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
