@@ -15,7 +15,7 @@ VRST rst_source 0 PWL(0 {vdd} {trelease - 62.5p} {vdd} {trelease + 62.5p} 0)
 .include benches/lo_fixture.inc
 
 .save v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) i(vgen) i(vdrv)
-.tran 2p {tstop}
+.tran 2p {tstop} 0 {tmax}
 
 .control
 run

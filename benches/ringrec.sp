@@ -10,7 +10,9 @@ ringrec: LO ring recovery from forced states and from a clock that starts after 
 .param trstfall=15n
 .param tfirst={tclk/2+late*(trstfall+1u)}
 .param tstop={tfirst+38*tclk}
-.param tmax={2p+late*48p}
+* step limit: only cycles are counted, and 20 ps gave the same counts as 2 ps at ss_hot;
+* case 4 takes 200 ps through its microsecond without a clock
+.param tmax={20p+late*180p}
 
 * FORCED RING STATE, PHASES P0..P5
 .param s0={(ring_case==1)+(ring_case==2)+(ring_case==3)}

@@ -15,7 +15,7 @@ DECK = """\
 pohx6 mismatch sample, fLO 500 MHz
 .include {header}
 .include {netlist}
-.option method=gear
+.option method=gear klu
 .param flo=500e6 tgrid=1p periods=1
 .include {root}/benches/spectrum.inc
 .end
