@@ -135,7 +135,8 @@ Corners, margins and the drawn core
 The second design round worked through the margins the first cut lacked (N1 to N7). The LO
 generator's second structure was planned and its plan reviewed before design (L1 to L8). The
 third (a ring by three on a half-rate clock with full-rate retimers) was built as a development
-attempt first, and its plan was reviewed after that first cut (H1 to H6). Figures
+attempt first, and its plan was reviewed after that first cut (H1 to H6). A pulse former for
+a duty set by two rising edges was planned and reviewed before design (D1 to D3). Figures
 name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
 
 .. list-table::
@@ -159,7 +160,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
    * - N2
      - The 1/3 duty is a flop output trimmed at tt by a skewed buffer, so it drifts to 32.7 % at ss_cold and raises 3fLO+3fBB to -41.8 dBc
      - medium
-     - Not fixed: the former built from two rising edges of identical flops (attempt 2) moved the duty by 2 % between tt and ss_hot, more than the trimmed buffer does
+     - Not fixed: formers built from two rising edges of identical flops (lo_margin attempt 2, and ``doc/attempts/lo_duty-1.md`` with its review D1 to D3) left one static stage delay in the duty and moved it more than the trimmed buffer does. At ss_cold a duty moved from 32.9 to 34.2 % changed 3fLO+3fBB by about 1 dB, so the duty does not set that product
      - ``lostart`` duty at every corner; 3fLO+3fBB read from the spec500 and spec50 records
      - duty 33.43 to 33.45 % (tt), 32.97 to 33.37 % (ss_hot), 32.84 to 33.09 % (ss_cold), 33.47 to 33.51 % (ff_cold); 3fLO+3fBB -43.0 dBc at 500 MHz and -41.3 dBc at 50 MHz at ss_cold, the worst corner, sign-off run; open, listed (lo_duty_tracking)
 
@@ -295,3 +296,24 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - None: the stretch row stays pending
      - ``spec1g``
      - not met at ss corners with the product's ring; stretch_spur_1g stays pending
+
+   * - D1
+     - Two-edge former plan: the pulse start passes the flop's link inverter and the end does not, a difference of parity that sizing can trim at one corner only; centred at tt, the review's circuit gave 32.52 to 33.27 % over the corners
+     - medium
+     - None in the product: the former was not taken, the trimmed buffer stays
+     - development runs of ``doc/attempts/lo_duty-1.md``, lostart fixture at 3 GHz, every corner
+     - untrimmed formers gave 31.36 to 32.00 % (A = qk) and 31.31 to 33.03 % (A from qbk) against 32.81 to 33.52 % for the present buffer; open, listed (lo_duty_tracking)
+
+   * - D2
+     - Two-edge former plan: the NAND's slow rise from qb(k+2) lets the fall of qk take part in the end of the pulse, so the flop fed from the NOR, near its setup limit at ss, gives one path a duty about 2 % off the others
+     - high
+     - None in the product: the former was not taken
+     - development runs of ``doc/attempts/lo_duty-1.md`` at ss_hot
+     - pulses starting or ending on flop 0 moved by 15 to 19 ps (skew 20.4 ps) with the second former; not taken
+
+   * - D3
+     - Two-edge former plan: each QB node gains a NAND input, and QB's rise is in the ring's critical loop; the review's circuit lost 2.5 to 3 % of its top clock at ss_hot
+     - high
+     - None in the product: the former was not taken, QB keeps its load
+     - the review's own runs at ss_hot; not run on the product's ring
+     - no action, the product's ring is unchanged

@@ -38,7 +38,10 @@ through the product's TSPC flop takes about 258 ps at ss_hot, more than the 256 
 period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays
 in `signoff/pending` with its best figure. The pulse is still a flop output whose duty is
 trimmed at tt by a skewed output buffer, so the duty moves with the corners; that item is
-listed too.
+listed too. A former that builds each pulse from two rising flop edges was planned, reviewed
+and tried (`doc/attempts/lo_duty-1.md`). Its start passes one inverting stage more than its
+end, which no sizing removes over the corners, and it moved the duty more than the buffer
+does, so it was not taken.
 
 Figures of the LO generator and pre-driver from lostart at 3 GHz (every release phase gives the
 same duty, skew and edges) and the 3fLO+3fBB product read from the spectrum records, from the
@@ -52,8 +55,12 @@ sign-off runs of 2026-12-20 (schematic LO, extracted core in the spectrum benche
 | ss_cold | 6 cycles | 32.84 to 33.09 % | 3.5 ps | 41.4, 39.6 ps | 2.9, 2.8 mW | -43.7, -41.9 dBc |
 | ff_cold | 3 cycles | 33.47 to 33.51 % | 0.6 ps | 22.2, 21.7 ps | 4.9, 4.5 mW | -47.6, -45.0 dBc |
 
-The product follows the duty's distance from 1/3 and the baseband third-order distortion of the
-transconductors; it is the worst product at tt, ss_cold and ff_cold. The pre-driver's edges now span 22 to
+3fLO+3fBB is the worst product at tt, ss_cold and ff_cold, and the duty does not set it. At
+ss_cold, spec500 runs with the buffer's first PMOS at 1.95 and 1.6 um (duty 33.4 and 34.2 %)
+gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, 2026-12-20), and the product is as
+high at 50 MHz, where a few picoseconds of duty error weigh ten times less. It is the wanted
+tone's third harmonic, so we take it to come from distortion at the drains. No run has
+isolated that cause yet. The pre-driver's edges now span 22 to
 46 ps over the corners (39 and 56 ps at tt and ss_hot before the resize); with the same sizes
 their spread follows the transistors' speed, which a fixed chain cannot remove.
 

@@ -256,3 +256,12 @@ simulations at tt unless stated.
   mismatch moves each gate node further, and the sinks add mismatch of their own.
 - Fix: sinks 160/4 um (half the sigma): -40.6 dBc in the sign-off run of e28f670. The
   rest is the price of the floor and stays within the -30 dBc row.
+
+## Two-edge pulse former shortens and spreads the duty (duty attempt 1, not taken)
+- Symptom: formers Pk = NOT NAND(qk, qb(k+2)) gave 31.4 % at tt and 30.0 to 31.2 % at ss_hot
+  with a 3 GHz clock; taking A from qbk through its own inverter gave 32.2 % at tt and a
+  20 ps skew at ss_hot.
+- Cause: the start passes the link inverter (46 ps at tt, loaded by the next flop and the
+  NOR tap), the end does not; and flop 0, fed from the NOR near its setup limit, lets its QB
+  fall slowly, which moves both pulses that use it.
+- Fix: none in the product. The skewed buffer stays (`doc/attempts/lo_duty-1.md`).
