@@ -308,8 +308,8 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - Two-edge former plan: the NAND's slow rise from qb(k+2) lets the fall of qk take part in the end of the pulse, so the flop fed from the NOR, near its setup limit at ss, gives one path a duty about 2 % off the others
      - high
      - None in the product: the former was not taken
-     - development runs of ``doc/attempts/lo_duty-1.md`` at ss_hot
-     - pulses starting or ending on flop 0 moved by 15 to 19 ps (skew 20.4 ps) with the second former; not taken
+     - development runs of ``doc/attempts/lo_duty-1.md`` at ss_hot; the fix (no pull-up from qk) tried in ``doc/attempts/lo_duty-2.md``
+     - pulses starting or ending on flop 0 moved by 15 to 19 ps (skew 20.4 ps) with the second former of attempt 1; attempt 2, centred at tt, spanned 33.31 to 35.02 % over the corners; neither taken
 
    * - D3
      - Two-edge former plan: each QB node gains a NAND input, and QB's rise is in the ring's critical loop; the review's circuit lost 2.5 to 3 % of its top clock at ss_hot

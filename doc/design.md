@@ -39,7 +39,7 @@ period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_m
 in `signoff/pending` with its best figure. The pulse is still a flop output whose duty is
 trimmed at tt by a skewed output buffer, so the duty moves with the corners; that item is
 listed too. A former that builds each pulse from two rising flop edges was planned, reviewed
-and tried (`doc/attempts/lo_duty-1.md`). Its start passes one inverting stage more than its
+and tried twice (`doc/attempts/lo_duty-1.md`, `lo_duty-2.md`). Its start passes one inverting stage more than its
 end, which no sizing removes over the corners, and it moved the duty more than the buffer
 does, so it was not taken.
 

@@ -265,3 +265,10 @@ simulations at tt unless stated.
   NOR tap), the end does not; and flop 0, fed from the NOR near its setup limit, lets its QB
   fall slowly, which moves both pulses that use it.
 - Fix: none in the product. The skewed buffer stays (`doc/attempts/lo_duty-1.md`).
+
+## Centred former drifts at ss (duty attempt 2, not taken)
+- Symptom: a former whose end is set by qb(k+2) alone, centred at tt (33.31 to 33.47 %), gave
+  33.88 to 35.02 % at ss_hot and 33.67 to 34.26 % at ss_cold with a 3 GHz clock.
+- Cause: centring took a weak 1 um PMOS for the end edge, whose slow rise grows more at ss
+  than the start path does; the extra load on QB also slowed the ring by one start-up cycle.
+- Fix: none in the product (`doc/attempts/lo_duty-2.md`).
