@@ -76,9 +76,9 @@ gave. Figures are schematic simulations; the run is named in the line.
    * - R9
      - The sign-off run exceeds CI's time
      - medium
-     - Spectrum benches start in their running state and record one period; faults aim at short benches
+     - Spectrum benches start in their running state and record one period; faults aim at short benches; the LO benches, which only count cycles or read edges, run with step limits of 5 ps (lostart) and 20 ps (lostart39, ringrec) instead of 2 ps, and every bench uses the KLU solver
      - doc/ci-minutes.md, measured on the whole run
-     - 200 CPU minutes and 28 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 98fac9a (2026-12-20; 230 and 33 for e28f670, 320 and 45 for 4d86920, with other simulations sharing the machine), faults included, on a machine whose threads run about 4.5 times slower than the one of the first table (spec500 on the schematic at tt: 8.3 against 1.8 minutes); 67 CPU minutes and 9.6 minutes on 8 cores on that machine for the first cut; open: above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
+     - 153 CPU minutes and 22 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 9663a9e (2026-12-20), faults included: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; open: 3 minutes above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states

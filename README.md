@@ -26,7 +26,7 @@ circuit serves many bands with no filter and no trim.
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/pohx6.toml` and
-`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of 98fac9a, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 200 CPU minutes, 28 minutes on 8 cores, `doc/ci-minutes.md`; the same figures as the run of e28f670),
+`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of 9663a9e, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 153 CPU minutes, 22 minutes on 8 cores, `doc/ci-minutes.md`),
 fBB = fLO/32, one baseband period. Source: "extracted" rows simulate the drawn path array's
 C-only extraction with the other blocks as schematics; "schematic" rows simulate transistors
 with estimated wire loads only.
@@ -53,8 +53,8 @@ with estimated wire loads only.
 Other figures of the same run at tt, 500 MHz: image -62.9 dBc, LO feedthrough -86.4 dBc, drain
 peak 1.47 V (1.64 V at ff_cold, 1.76 V at ff_cold and 50 MHz; the kit's process specification
 states the thin-oxide MOS to 1.65 V, so the 50 MHz figure is listed in `signoff/pending`). From
-lostart: LO duty 33.43 to 33.45 % and skew 1.1 ps at tt (32.84 to 33.09 % at ss_cold, 6.6 ps at
-ss_hot), pre-driver edges 31 ps at tt, 46 ps at ss_hot and 22 ps at ff_cold (10 to 90 %). The
+lostart: LO duty 33.45 to 33.47 % and skew 1.1 ps at tt (32.84 to 33.10 % at ss_cold, 6.8 ps at
+ss_hot), pre-driver edges 31 ps at tt, 46 ps at ss_hot and 23 ps at ff_cold (10 to 90 %). The
 power row holds at tt only; the other corners are shown for reference. In the mismatch run the
 worst product of five samples in eight is the LO feedthrough (-40.6 to -53.5 dBc over the
 samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's injection floor

@@ -44,23 +44,23 @@ end, which no sizing removes over the corners, and it moved the duty more than t
 does, so it was not taken.
 
 Figures of the LO generator and pre-driver from lostart at 3 GHz (every release phase gives the
-same duty, skew and edges) and the 3fLO+3fBB product read from the spectrum records, from the
-sign-off runs of 2026-12-20 (schematic LO, extracted core in the spectrum benches; the
-3fLO+3fBB column from the run of e28f670, with the bias generator's injection floor):
+same duty, skew and edges; 5 ps step limit) and the 3fLO+3fBB product read from the spectrum
+records, from the sign-off run of 9663a9e on a clean clone, 2026-12-20 (schematic LO,
+extracted core in the spectrum benches):
 
 | Corner | Start-up | Duty | Skew | Edges fall, rise (10 to 90 %) | lo_gen, lo_drv power | 3fLO+3fBB at 500 MHz, 50 MHz |
 |---|---|---|---|---|---|---|
-| tt | 3 cycles | 33.43 to 33.45 % | 1.1 ps | 31.0, 30.7 ps | 3.8, 3.5 mW | -50.2, -47.9 dBc |
-| ss_hot | 6 cycles | 32.97 to 33.37 % | 6.6 ps | 45.6, 44.5 ps | 2.8, 2.8 mW | -55.0, -54.4 dBc |
-| ss_cold | 6 cycles | 32.84 to 33.09 % | 3.5 ps | 41.4, 39.6 ps | 2.9, 2.8 mW | -43.7, -41.9 dBc |
-| ff_cold | 3 cycles | 33.47 to 33.51 % | 0.6 ps | 22.2, 21.7 ps | 4.9, 4.5 mW | -47.6, -45.0 dBc |
+| tt | 3 cycles | 33.45 to 33.47 % | 1.1 ps | 31.5, 31.3 ps | 3.8, 3.5 mW | -50.2, -47.9 dBc |
+| ss_hot | 6 cycles | 32.97 to 33.38 % | 6.8 ps | 46.2, 45.1 ps | 2.8, 2.8 mW | -55.0, -54.4 dBc |
+| ss_cold | 6 cycles | 32.84 to 33.10 % | 3.7 ps | 42.1, 40.6 ps | 2.9, 2.8 mW | -43.7, -41.9 dBc |
+| ff_cold | 3 cycles | 33.50 to 33.54 % | 0.6 ps | 22.8, 22.5 ps | 5.0, 4.4 mW | -47.6, -45.0 dBc |
 
 3fLO+3fBB is the worst product at tt, ss_cold and ff_cold, and the duty does not set it. At
 ss_cold, spec500 runs with the buffer's first PMOS at 1.95 and 1.6 um (duty 33.4 and 34.2 %)
 gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, 2026-12-20), and the product is as
 high at 50 MHz, where a few picoseconds of duty error weigh ten times less. It is the wanted
 tone's third harmonic, so we take it to come from distortion at the drains. No run has
-isolated that cause yet. The pre-driver's edges now span 22 to
+isolated that cause yet. The pre-driver's edges now span 23 to
 46 ps over the corners (39 and 56 ps at tt and ss_hot before the resize); with the same sizes
 their spread follows the transistors' speed, which a fixed chain cannot remove.
 
