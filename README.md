@@ -61,8 +61,9 @@ samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's i
 (design notes, Bias generator) cost about 2.5 dB of that mismatch figure and 0.9 mW at tt, and
 keeps the bias loop's gain at 18 dB or more at the crossed corners.
 
-The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc), the
-wanted tone's third harmonic, which the LO duty hardly moves (design notes). The LO generator holds its pattern with a 3 GHz clock
+The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc). It is
+third order in the baseband drive, and the LO duty and the drain swing hardly move it (design
+notes). The LO generator holds its pattern with a 3 GHz clock
 at every corner, but with a 3.9 GHz clock (the 30 % margin of the plan) only at tt and ff_cold:
 its limit at ss_hot is 3.1 to 3.2 GHz, and three attempts at a faster structure are recorded
 in `doc/attempts/`. For the same reason the stretch row at 1 GHz (a 6 GHz clock) is met only at

@@ -42,7 +42,7 @@ The spectrum shows that the duty does not set the 3fLO+3fBB product. spec500 at 
 gave 3fLO+3fBB at -44.1 and -44.9 dBc, against -43.7 dBc with the product's 2.17 um (duty
 32.84 to 33.09 %). A 1.3 % change of duty moved the product by about 1 dB. The product is as
 high at 50 MHz (-41.9 dBc at ss_cold), where a duty error of a few picoseconds is ten times
-smaller, so it comes from elsewhere in the signal path.
+smaller, so it comes from elsewhere in the signal path (design notes, LO generator).
 
 Result: not taken into the product. The present flop output with its skewed buffer stays, and
 its duty over corners is recorded in the design notes.
