@@ -31,16 +31,16 @@ The ring closes its NOR feedback within one clock. It holds its pattern at 3 GHz
 corner, but at 3.9 GHz (the project row `lo_margin`, 30 % over the clock of fLO = 500 MHz) only
 at tt and ff_cold; its limit at ss_hot is 3.1 to 3.2 GHz. A structure with no gate in any
 full-rate path (a plain shift ring with a half-rate corrector) was planned, reviewed and built
-as a first cut, and lost its pattern at the ss corners even at 3 GHz. A third structure, a
-ring by three on a half-rate clock with six full-rate retimers, held every loop at 3.9 GHz but
-not the retimers, whose delayed clock collapsed at ss above 3.5 GHz. Even a plain shift
-through the product's TSPC flop takes about 258 ps at ss_hot, more than the 256 ps clock
-period at 3.9 GHz. The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays
-in `signoff/pending` with its best figure. The pulse is still a flop output whose duty is
-trimmed at tt by a skewed output buffer, so the duty moves with the corners; that item is
-listed too. A former that builds each pulse from two rising flop edges was planned, reviewed
-and tried twice (`doc/attempts/lo_duty-1.md`, `lo_duty-2.md`). Its start passes one inverting stage more than its
-end, which no sizing removes over the corners, and it moved the duty more than the buffer
+as a first cut, and lost its pattern at the ss corners even at 3 GHz. A third structure, a ring
+by three on a half-rate clock with six full-rate retimers, held every loop at 3.9 GHz but not
+the retimers, whose delayed clock collapsed at ss above 3.5 GHz. Even a plain shift through the
+product's TSPC flop takes about 258 ps at ss_hot, more than the 256 ps clock period at 3.9 GHz.
+The three attempts are recorded in `doc/attempts/`, and `lo_margin` stays in `signoff/pending`
+with its best figure. The pulse is still a flop output whose duty is trimmed at tt by a skewed
+output buffer, so the duty moves with the corners; that item is listed too. A former that
+builds each pulse from two rising flop edges was planned, reviewed and tried twice
+(`doc/attempts/lo_duty-1.md`, `lo_duty-2.md`). Its start passes one inverting stage more than
+its end, which no sizing removes over the corners, and it moved the duty more than the buffer
 does, so it was not taken.
 
 Figures of the LO generator and pre-driver from lostart at 3 GHz (every release phase gives the
@@ -61,9 +61,11 @@ gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, 2026-12-20), and the 
 high at 50 MHz, where a few picoseconds of duty error weigh ten times less. Nor does the drain
 swing set it: with the bench's load at 50 ohm instead of 100 ohm it was -42.8 dBc. It is third
 order in the baseband drive, falling to -55.7 dBc when the drive is halved (both development
-runs of spec500 at ss_cold, 2026-12-20). Its mechanism on the input side is not found yet. The pre-driver's edges now span 23 to
-46 ps over the corners (39 and 56 ps at tt and ss_hot before the resize); with the same sizes
-their spread follows the transistors' speed, which a fixed chain cannot remove.
+runs of spec500 at ss_cold, 2026-12-20). Its mechanism on the input side is not found yet.
+
+The pre-driver's edges now span 23 to 46 ps over the corners (39 and 56 ps at tt and ss_hot
+before the resize); with the same sizes their spread follows the transistors' speed, which a
+fixed chain cannot remove.
 
 ## Bias generator
 
