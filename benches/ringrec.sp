@@ -11,7 +11,7 @@ ringrec: LO ring recovery from forced states and from a clock that starts after 
 .param tfirst={tclk/2+late*(trstfall+1u)}
 .param tstop={tfirst+38*tclk}
 * step limit: only cycles are counted, and 20 ps gave the same counts as 2 ps at ss_hot;
-* case 4 takes 200 ps through its microsecond without a clock
+* case 4 runs at 200 ps throughout, for its microsecond without a clock, with the same count
 .param tmax={20p+late*180p}
 
 * FORCED RING STATE, PHASES P0..P5

@@ -162,14 +162,14 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - medium
      - Not fixed: formers built from two rising edges of identical flops (lo_margin attempt 2, and ``doc/attempts/lo_duty-1.md`` with its review D1 to D3) left one static stage delay in the duty and moved it more than the trimmed buffer does. At ss_cold a duty moved from 32.9 to 34.2 % changed 3fLO+3fBB by about 1 dB, so the duty does not set that product
      - ``lostart`` duty at every corner; 3fLO+3fBB read from the spec500 and spec50 records
-     - duty 33.43 to 33.45 % (tt), 32.97 to 33.37 % (ss_hot), 32.84 to 33.09 % (ss_cold), 33.47 to 33.51 % (ff_cold); 3fLO+3fBB -43.0 dBc at 500 MHz and -41.3 dBc at 50 MHz at ss_cold, the worst corner, sign-off run; open, listed (lo_duty_tracking)
+     - duty 33.45 to 33.47 % (tt), 32.97 to 33.38 % (ss_hot), 32.84 to 33.10 % (ss_cold), 33.50 to 33.54 % (ff_cold); 3fLO+3fBB -43.7 dBc at 500 MHz and -41.9 dBc at 50 MHz at ss_cold, the worst corner, extracted core in the spectrum benches, sign-off run of 9663a9e; open, listed (lo_duty_tracking)
 
    * - N3
      - The pre-driver, sized for 24 um switches, gives 56 ps edges at ss_hot into the 40 um switches
      - medium
      - Last two stages widened to 20/36 um and 44/104 um; the third stage's PMOS at 1.8 times its NMOS
      - ``lostart`` edges at every corner
-     - fall and rise 31.0 and 30.7 ps (tt), 45.6 and 44.5 ps (ss_hot), 41.4 and 39.6 ps (ss_cold), 22.2 and 21.7 ps (ff_cold), sign-off run; fixed at ss_hot, the spread over corners follows the transistors' speed
+     - fall and rise 31.5 and 31.3 ps (tt), 46.2 and 45.1 ps (ss_hot), 42.1 and 40.6 ps (ss_cold), 22.8 and 22.5 ps (ff_cold), schematic, sign-off run of 9663a9e (5 ps step limit); fixed at ss_hot, the spread over corners follows the transistors' speed
 
    * - N4
      - The constant-gm reference gives 1.11 mA a slice device at ss_cold against 1.90 mA at tt, so the wanted tone falls to -1.63 dBm there
@@ -302,7 +302,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - medium
      - None in the product: the former was not taken, the trimmed buffer stays
      - development runs of ``doc/attempts/lo_duty-1.md``, lostart fixture at 3 GHz, every corner
-     - untrimmed formers gave 31.36 to 32.00 % (A = qk) and 31.31 to 33.03 % (A from qbk) against 32.81 to 33.52 % for the present buffer; open, listed (lo_duty_tracking)
+     - untrimmed formers gave 30.01 to 32.00 % (A = qk) and 31.31 to 33.03 % (A from qbk) against 32.81 to 33.52 % for the present buffer; open, listed (lo_duty_tracking)
 
    * - D2
      - Two-edge former plan: the NAND's slow rise from qb(k+2) lets the fall of qk take part in the end of the pulse, so the flop fed from the NOR, near its setup limit at ss, gives one path a duty about 2 % off the others

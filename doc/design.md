@@ -57,11 +57,12 @@ extracted core in the spectrum benches):
 
 3fLO+3fBB is the worst product at tt, ss_cold and ff_cold, and the duty does not set it. At
 ss_cold, spec500 runs with the buffer's first PMOS at 1.95 and 1.6 um (duty 33.4 and 34.2 %)
-gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, 2026-12-20), and the product is as
-high at 50 MHz, where a few picoseconds of duty error weigh ten times less. Nor does the drain
-swing set it: with the bench's load at 50 ohm instead of 100 ohm it was -42.8 dBc. It is third
-order in the baseband drive, falling to -55.7 dBc when the drive is halved (both development
-runs of spec500 at ss_cold, 2026-12-20). Its mechanism on the input side is not found yet.
+gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, extracted core, 2026-12-20), and the
+product is as high at 50 MHz, where a few picoseconds of duty error weigh ten times less. Nor
+does the drain swing set it: with the bench's load at 50 ohm instead of 100 ohm it was -42.8
+dBc. It is third order in the baseband drive, falling to -55.7 dBc when the drive is halved
+(both development runs of spec500 at ss_cold, extracted core, 2026-12-20). Its mechanism on the
+input side is not found yet.
 
 The pre-driver's edges now span 23 to 46 ps over the corners (39 and 56 ps at tt and ss_hot
 before the resize); with the same sizes their spread follows the transistors' speed, which a
