@@ -260,7 +260,7 @@ simulations at tt unless stated.
 ## Two-edge pulse former shortens and spreads the duty (duty attempt 1, not taken)
 - Symptom: formers Pk = NOT NAND(qk, qb(k+2)) gave 31.4 % at tt and 30.0 to 31.2 % at ss_hot
   with a 3 GHz clock; taking A from qbk through its own inverter gave 32.2 % at tt and a
-  20 ps skew at ss_hot.
+  20 ps skew at ss_hot (development runs, schematic, 2026-12-20, as in the next entry).
 - Cause: the start passes the link inverter (46 ps at tt, loaded by the next flop and the
   NOR tap), the end does not; and flop 0, fed from the NOR near its setup limit, lets its QB
   fall slowly, which moves both pulses that use it.
