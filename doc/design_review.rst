@@ -78,7 +78,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches; the LO benches, which only count cycles or read edges, run with step limits of 5 ps (lostart) and 20 ps (lostart39, ringrec) instead of 2 ps, and every bench uses the KLU solver
      - doc/ci-minutes.md, measured on the whole run
-     - 153 CPU minutes and 22 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 9663a9e (2026-12-20), faults included: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; open: 3 minutes above the 150 CPU-minute budget on this machine, listed (ci_cpu_minutes)
+     - 131 CPU minutes and 20 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 3b682a7, and 153 and 22 for 9663a9e with the same benches (2026-12-20), faults included, so the machine's load moves the figure by about 15 %: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; within the 150 CPU-minute budget in the last run, with little margin for the machine's spread
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
