@@ -136,7 +136,8 @@ The second design round worked through the margins the first cut lacked (N1 to N
 generator's second structure was planned and its plan reviewed before design (L1 to L8). The
 third (a ring by three on a half-rate clock with full-rate retimers) was built as a development
 attempt first, and its plan was reviewed after that first cut (H1 to H6). A pulse former for
-a duty set by two rising edges was planned and reviewed before design (D1 to D3). Figures
+a duty set by two rising edges was planned and reviewed before design (D1 to D3), and so was
+a set-reset latch with a complementary output (E1 to E5). Figures
 name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
 
 .. list-table::
@@ -183,7 +184,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - medium
      - An ``.ac`` loop-break bench by Tian's double injection at VCTRL with the loop's real loads
      - ``make loop`` at every corner
-     - loop gain 26.6, 26.7, 28.5, 18.6 dB, unity gain 1.15, 1.03, 1.06, 0.93 MHz, phase margin 76.2, 75.8, 76.5, 84.8 deg at tt, ss_hot, ss_cold, ff_cold (``signoff sim``, 2026-12-20, schematic); fixed
+     - loop gain 32.5, 29.6, 33.2, 32.9 dB, unity gain 1.33, 1.00, 1.24, 1.45 MHz, phase margin 70.4, 73.5, 71.0, 71.0 deg at tt, ss_hot, ss_cold, ff_cold with the injection floor (``make loop``, ``signoff sim``, 2026-12-20, schematic; before the floor 26.6, 26.7, 28.5, 18.6 dB and 76.2, 75.8, 76.5, 84.8 deg); fixed
 
    * - N6
      - The open drains swing above the supply on thin-oxide devices (1.45 V at tt, 1.77 V at ff_cold and 50 MHz in the first cut)
@@ -317,3 +318,38 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - None in the product: the former was not taken, QB keeps its load
      - the review's own runs at ss_hot; not run on the product's ring
      - no action, the product's ring is unchanged
+
+   * - E1
+     - Latch former plan: the true output chain is drawn from Ck, which is low while the latch is set, so two inverters give an inverted pulse; the review's circuit as worded gave a 64.4 % high time and no correct pattern at tt
+     - high
+     - Plan error: the true chain is driven from Tk and the dummy's chain from Ck; every later run of the attempt takes this fix
+     - the review's run at tt of the plan as worded, lostart fixture at 3 GHz
+     - 64.43 to 64.51 % at the former output, start-up 999; fixed in the attempt, which was not taken (``doc/attempts/lo_duty-3.md``)
+
+   * - E2
+     - Latch former plan: the latch's crossing is symmetric, but Tk alone rises one NOR pull-up after Ck falls (80 ps at tt, 128 ps at ss_hot), and the cross-coupled pairs leave part of it in the single-ended output
+     - high
+     - None in the product: the former was not taken, the trimmed buffer stays; a single-ended node keeps its own pull-up and pull-down whatever drives it
+     - the review's runs and our run at xc = 6 (``signoff sim``, development bench, 2026-12-20), lostart fixture at 3 GHz, every corner
+     - switch-gate duty 30.16 to 32.22 % (xc = 1), 32.31 to 33.06 % (xc = 3), 32.39 to 33.10 % (xc = 6) against 33.20 to 33.73 % for the present buffer; open, listed (lo_duty_tracking) with three attempts
+
+   * - E3
+     - Latch former plan: the complement chain repeats the output node at fLO; lo_gen at tt rises from 3.84 mW to 4.82 mW (xc = 1) and 6.35 mW (xc = 6), against 1.7 mW left in the 40 mW power limit
+     - medium
+     - None: the former was not taken
+     - the review's runs at tt, lostart fixture at 3 GHz
+     - lo_gen power as stated; no action in the product
+
+   * - E4
+     - Latch former plan: a small recovery NMOS loses against the NOR's series PMOS; 0.7 um and below never reset the latch at any corner, and with 0.5 um start-up takes exactly 10 cycles at ss_hot
+     - medium
+     - None in the product; the attempt's later runs used 1 um recovery devices
+     - the review's one-latch test at every corner and its lostart runs at ss_hot with reset released after 4 to 9 clocks
+     - with 1 um, start-up 4, 8, 8, 3 cycles at tt, ss_hot, ss_cold, ff_cold against 3, 6, 6, 3 today; no action in the product
+
+   * - E5
+     - Latch former plan: each pulse ends on another flop's rising edge, so flop 0's rising edge, 5 ps late at ss_hot (303.2 against 297.8 to 299.3 ps after the clock), shortens pulse 0 and lengthens pulse 4
+     - low
+     - None: the former was not taken
+     - the review's runs at ss_hot
+     - former output spread 0.67 % over the phases at ss_hot, against 0.40 % for the present buffer; no action

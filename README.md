@@ -55,6 +55,9 @@ peak 1.47 V (1.64 V at ff_cold, 1.76 V at ff_cold and 50 MHz; the kit's process 
 states the thin-oxide MOS to 1.65 V, so the 50 MHz figure is listed in `signoff/pending`). From
 lostart: LO duty 33.45 to 33.47 % and skew 1.1 ps at tt (32.84 to 33.10 % at ss_cold, 6.8 ps at
 ss_hot), pre-driver edges 31 ps at tt, 46 ps at ss_hot and 23 ps at ff_cold (10 to 90 %). The
+duty comes from a flop output trimmed at tt by a skewed buffer; three formers that set it by
+edges of one polarity moved it over the corners more than the buffer does and are recorded in
+`doc/attempts/` (lo_duty-1 to lo_duty-3). The
 power row holds at tt only; the other corners are shown for reference. In the mismatch run the
 worst product of five samples in eight is the LO feedthrough (-40.6 to -53.5 dBc over the
 samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's injection floor

@@ -41,7 +41,23 @@ output buffer, so the duty moves with the corners; that item is listed too. A fo
 builds each pulse from two rising flop edges was planned, reviewed and tried twice
 (`doc/attempts/lo_duty-1.md`, `lo_duty-2.md`). Its start passes one inverting stage more than
 its end, which no sizing removes over the corners, and it moved the duty more than the buffer
-does, so it was not taken.
+does, so it was not taken. A third former set a NOR latch from the rising edges of qk and
+q(k+2) and aligned its two outputs with cross-coupled inverter chains
+(`doc/attempts/lo_duty-3.md`). The latch's crossing is symmetric, but each single-ended output
+keeps its own pull-up and pull-down, so the duty at the switch gates moved more over the
+corners than with the buffer, for 1 to 2.5 mW more. It was not taken either.
+
+The flop's own output is long by one stage, because its falling edge passes the precharged node
+as well. The buffer takes that stage out at tt, and the pre-driver and the core's final inverter
+add terms of their own that partly cancel. Duty at each level of the chain (development bench,
+lostart fixture at 3 GHz, six phases, 2 ps step, `signoff sim`, 2026-12-20, schematic):
+
+| Corner | Ring output qk (high) | Buffer output Pk (high) | Pre-driver output (low) | Switch gate (high) |
+|---|---|---|---|---|
+| tt | 34.82 to 34.86 % | 33.82 to 33.84 % | 33.45 to 33.47 % | 33.69 to 33.71 % |
+| ss_hot | 35.15 to 35.47 % | 33.50 to 33.90 % | 33.00 to 33.40 % | 33.32 to 33.72 % |
+| ss_cold | 35.08 to 35.29 % | 33.47 to 33.73 % | 32.87 to 33.12 % | 33.20 to 33.45 % |
+| ff_cold | 34.45 to 34.47 % | 33.79 to 33.84 % | 33.48 to 33.53 % | 33.69 to 33.73 % |
 
 Figures of the LO generator and pre-driver from lostart at 3 GHz (every release phase gives the
 same duty, skew and edges; 5 ps step limit) and the 3fLO+3fBB product read from the spectrum

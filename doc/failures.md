@@ -272,3 +272,15 @@ simulations at tt unless stated.
 - Cause: centring took a weak 1 um PMOS for the end edge, whose slow rise grows more at ss
   than the start path does; the extra load on QB also slowed the ring by one start-up cycle.
 - Fix: none in the product (`doc/attempts/lo_duty-2.md`).
+
+## Latch former with a complementary output (duty attempt 3, not taken)
+- Symptom: a former set and reset by one-clock pulses from the rising edges of qk and
+  q(k+2), through a NOR latch and two cross-coupled inverter chains, gave 32.39 to 33.10 %
+  at the switch gates over the corners with the strongest pair, against 33.20 to 33.73 % for
+  the skewed buffer, and 1.0 to 2.5 mW more in lo_gen at tt (the review's runs and our run at
+  xc = 6, lostart fixture at 3 GHz, schematic, 2026-12-20). As first written, the plan drew
+  the true output from the latch's complement, which inverts every pulse.
+- Cause: the latch output that rises waits one NOR pull-up for the other to fall (80 ps at tt,
+  128 ps at ss_hot); the cross-coupled pairs align the crossing of the two chains but each
+  single-ended output keeps its own pull-up and pull-down.
+- Fix: none in the product (`doc/attempts/lo_duty-3.md`).
