@@ -78,7 +78,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches; the LO benches, which only count cycles or read edges, run with step limits of 5 ps (lostart) and 20 ps (lostart39, ringrec) instead of 2 ps, and every bench uses the KLU solver
      - doc/ci-minutes.md, measured on the whole run
-     - 131 CPU minutes and 20 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 3b682a7, and 153 and 22 for 9663a9e with the same benches (2026-12-20), faults included, so the machine's load moves the figure by about 15 %: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; within the 150 CPU-minute budget in the last run, with little margin for the machine's spread
+     - 212 CPU minutes and 31 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of ec4bdf7 (2026-12-20), on a machine whose thread ran lostart39 at tt in 0.84 minutes against 0.40 in the run of 3b682a7; 131 CPU minutes and 20 minutes on 8 cores for 3b682a7, and 153 and 22 for 9663a9e with the same benches (2026-12-20), faults included, so the machine's load moves the figure by about 15 %: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; within the 150 CPU-minute budget in the runs of 3b682a7 and 6301291, over it by 41 % in the run of ec4bdf7 with the same benches; open, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
