@@ -78,7 +78,7 @@ gave. Figures are schematic simulations; the run is named in the line.
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches; the LO benches, which only count cycles or read edges, run with step limits of 5 ps (lostart) and 20 ps (lostart39, ringrec) instead of 2 ps, and every bench uses the KLU solver
      - doc/ci-minutes.md, measured on the whole run
-     - 212 CPU minutes and 31 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of ec4bdf7 (2026-12-20), on a machine whose thread ran lostart39 at tt in 0.84 minutes against 0.40 in the run of 3b682a7; 131 CPU minutes and 20 minutes on 8 cores for 3b682a7, and 153 and 22 for 9663a9e with the same benches (2026-12-20), faults included, so the machine's load moves the figure by about 15 %: the LO benches fell from 78 to 30 CPU minutes with the same cycle counts, and the spectrum benches and the mismatch run stayed at 118 (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start for the spectrum benches settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; within the 150 CPU-minute budget in the runs of 3b682a7 and 6301291, over it by 41 % in the run of ec4bdf7 with the same benches; open, listed (ci_cpu_minutes)
+     - 212 CPU minutes and 31 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of ec4bdf7 (2026-12-20), faults included, 41 % over the 150 CPU-minute budget. The same benches took 131 CPU minutes (20 on 8 cores) for 3b682a7 and 153 (22) for 9663a9e, and this machine's thread ran lostart39 at tt in 0.84 minutes against 0.40 in the run of 3b682a7, so the figure follows the machine more than the benches. The step limits cut the LO benches from 78 to 30 CPU minutes with the same cycle counts (run of 9663a9e); the spectrum benches and the mismatch run, 118 CPU minutes in that run, are set by their 50 ns settling start and one baseband period each (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; open, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
@@ -323,33 +323,33 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - Latch former plan: the true output chain is drawn from Ck, which is low while the latch is set, so two inverters give an inverted pulse; the review's circuit as worded gave a 64.4 % high time and no correct pattern at tt
      - high
      - Plan error: the true chain is driven from Tk and the dummy's chain from Ck; every later run of the attempt takes this fix
-     - the review's run at tt of the plan as worded, lostart fixture at 3 GHz
+     - the review's run at tt of the plan as worded, lostart fixture at 3 GHz, schematic
      - 64.43 to 64.51 % at the former output, start-up 999; fixed in the attempt, which was not taken (``doc/attempts/lo_duty-3.md``)
 
    * - E2
      - Latch former plan: the latch's crossing is symmetric, but Tk alone rises one NOR pull-up after Ck falls (80 ps at tt, 128 ps at ss_hot), and the cross-coupled pairs leave part of it in the single-ended output
      - high
      - None in the product: the former was not taken, the trimmed buffer stays; a single-ended node keeps its own pull-up and pull-down whatever drives it
-     - the review's runs and our run at xc = 6 (``signoff sim``, development bench, 2026-12-20), lostart fixture at 3 GHz, every corner
+     - the review's runs and our run at xc = 6 (``signoff sim``, development bench, 2026-12-20), lostart fixture at 3 GHz, every corner, schematic
      - switch-gate duty 30.16 to 32.22 % (xc = 1), 32.31 to 33.06 % (xc = 3), 32.39 to 33.10 % (xc = 6) against 33.20 to 33.73 % for the present buffer; open, listed (lo_duty_tracking) with three attempts
 
    * - E3
      - Latch former plan: the complement chain repeats the output node at fLO; lo_gen at tt rises from 3.84 mW to 4.82 mW (xc = 1) and 6.35 mW (xc = 6), against 1.7 mW left in the 40 mW power limit
      - medium
      - None: the former was not taken
-     - the review's runs at tt, lostart fixture at 3 GHz
+     - the review's runs at tt, lostart fixture at 3 GHz, schematic
      - lo_gen power as stated; no action in the product
 
    * - E4
      - Latch former plan: a small recovery NMOS loses against the NOR's series PMOS; 0.7 um and below never reset the latch at any corner, and with 0.5 um start-up takes exactly 10 cycles at ss_hot
      - medium
      - None in the product; the attempt's later runs used 1 um recovery devices
-     - the review's one-latch test at every corner and its lostart runs at ss_hot with reset released after 4 to 9 clocks
+     - the review's one-latch test at every corner and its lostart runs at ss_hot with reset released after 4 to 9 clocks, schematic
      - with 1 um, start-up 4, 8, 8, 3 cycles at tt, ss_hot, ss_cold, ff_cold against 3, 6, 6, 3 today; no action in the product
 
    * - E5
      - Latch former plan: each pulse ends on another flop's rising edge, so flop 0's rising edge, 5 ps late at ss_hot (303.2 against 297.8 to 299.3 ps after the clock), shortens pulse 0 and lengthens pulse 4
      - low
      - None: the former was not taken
-     - the review's runs at ss_hot
+     - the review's runs at ss_hot, lostart fixture at 3 GHz, schematic
      - former output spread 0.67 % over the phases at ss_hot, against 0.40 % for the present buffer; no action

@@ -41,13 +41,14 @@ clocks exactly, the true output still rises about 15 ps after its complement fal
 each single-ended node keeps its own pull-up and pull-down. The duty at the switch gate spans
 32.39 to 33.10 % over the corners (0.71 %), against 33.20 to 33.73 % (0.53 %) for the present
 buffer, and its corner means move more (32.1 to 32.9 % at the former output against 33.6 to
-33.8 % at the buffer's output). Flop 0's rising edge, 5 ps later than the others at ss_hot, now ends
-pulse 4 and starts pulse 0, so the phases spread by 0.67 % there (E5).
+33.8 % at the buffer's output). Flop 0's rising edge, 5 ps later than the others at ss_hot,
+now ends pulse 4 and starts pulse 0, so the phases spread by 0.67 % there (E5).
 
-The former also cost 1.0 to 2.5 mW at tt (E3), against 1.7 mW left in the 40 mW power limit,
-and start-up took 8 to 9 cycles at the ss corners (6 today). A recovery NMOS of 0.7 um or
-less never reset the latch against the NOR's PMOS stack at any corner, and 0.5 um left
-start-up at exactly 10 cycles at ss_hot (E4).
+The former also cost 1.0 to 2.5 mW at tt with these sizes, against 1.7 mW left in the 40 mW
+power limit (E3). With the review's smallest sizes it cost 0.6 mW and gave 31.49 to 31.56 % at
+the switch gate at tt, the only corner run. Start-up took 8 to 9 cycles at the ss corners (6
+today). A recovery NMOS of 0.7 um or less never reset the latch against the NOR's PMOS stack at
+any corner, and 0.5 um left start-up at exactly 10 cycles at ss_hot (E4).
 
 Result: not taken into the product; the skewed buffer stays. Three structures that build the
 pulse from edges of one polarity have now been tried. In each, a single-ended node must rise
