@@ -19,7 +19,7 @@ check: venv
 	signoff validate $(CONFIG)
 	signoff validate signoff/pu_core.toml
 	signoff validate signoff/pohx6.limits.toml
-	$(VENV)/bin/python -m compileall -q model tools tests
+	$(VENV)/bin/python -m compileall -q model measure tools tests
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
@@ -42,7 +42,7 @@ layout-png: gds
 # the 500 MHz spectrum at one corner, with its plot
 spectrum: venv extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) spec500 --corner $(CORNER)
-	$(VENV)/bin/python -m model.plot_spectrum build/signoff/pohx6.sim.spec500/spec/spec500/$(CORNER)/vdiff.txt doc/spectrum500_$(CORNER).png "pohx6 output, fLO 500 MHz, fBB = fLO/32, $(CORNER), extracted core (spec500)"
+	$(VENV)/bin/python -m measure.plot_spectrum build/signoff/pohx6.sim.spec500/spec/spec500/$(CORNER)/vdiff.txt doc/spectrum500_$(CORNER).png "pohx6 output, fLO 500 MHz, fBB = fLO/32, $(CORNER), extracted core (spec500)"
 
 # level chain of one slice at 500 and 50 MHz
 slice: venv
@@ -50,7 +50,7 @@ slice: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/slice.toml slice50 --corner $(CORNER)
 
 # two consecutive baseband periods at each fLO, for the settling record
-settling: venv
+settling: venv extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/settling.toml settle500 --corner $(CORNER)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/settling.toml settle50 --corner $(CORNER)
 

@@ -3,7 +3,7 @@ import itertools
 import numpy as np
 import pytest
 
-from model import lo_pattern as lp
+from measure import lo_pattern as lp
 
 VDD = 1.2
 PERIOD = 1 / 3e9

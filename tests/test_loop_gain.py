@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop_gain
+from measure import loop_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -155,7 +155,7 @@ def test_missing_run_fails(tmp_path):
 def test_command_fails_without_signoff_environment(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "h.spice"))
     environment.pop("SIGNOFF_NETLIST", None)
-    run = subprocess.run([sys.executable, "-m", "model.loop_gain"], cwd=ROOT, env=environment,
+    run = subprocess.run([sys.executable, "-m", "measure.loop_gain"], cwd=ROOT, env=environment,
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "loop_gain:" in run.stderr

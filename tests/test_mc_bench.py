@@ -5,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from model import mc_bench
+from measure import mc_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_command(environment):
-    return subprocess.run([sys.executable, "-m", "model.mc_bench"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "measure.mc_bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spurs
-from model.spurs import RecordError
+from measure import spurs
+from measure.spurs import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 LO_HZ = 500e6
@@ -292,7 +292,7 @@ def run_cli(*arguments, signoff_dir=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "model.spurs", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "measure.spurs", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 

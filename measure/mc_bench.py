@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import spurs
+from measure import spurs
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

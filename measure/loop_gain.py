@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.mc_bench import spiceinit
+from measure.mc_bench import spiceinit
 
 CELL = "bias_gen"
 OPENED = "bias_gen_open"

@@ -137,7 +137,7 @@ def main(arguments=None):
         arguments.remove("--settling")
     try:
         if len(arguments) > 1:
-            raise RecordError("usage: python3 -m model.spurs [--settling] [vdiff.txt]")
+            raise RecordError("usage: python3 -m measure.spurs [--settling] [vdiff.txt]")
         if arguments:
             path = arguments[0]
         elif os.environ.get("SIGNOFF_DIR"):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import spurs
+from measure import spurs
 
 LIMIT_DBC = -35.0
 
@@ -37,5 +37,5 @@ def plot(record_path, image_path, title):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        sys.exit("usage: python -m model.plot_spectrum RECORD IMAGE [TITLE]")
+        sys.exit("usage: python -m measure.plot_spectrum RECORD IMAGE [TITLE]")
     plot(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "")

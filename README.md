@@ -112,7 +112,8 @@ on every configuration in `signoff/` and runs the tests.
 | `spice/` | one block a file: bb_combiner, bias_gen, lo_gen, lo_drv, pu_core, and the top pohx6 |
 | `layout/` | the klayout.db script of the path array and its picture script |
 | `benches/` | ngspice decks: spectrum (spec500, spec50, spec1g), lostart, lostart39, ringrec, bias, combiner, core_skew, slice, settling, stress; configurations of the make-only benches |
-| `model/` | the FFT spur finder, the LO pattern counter, the mismatch command bench, the bias loop-gain bench, the spectrum plot |
+| `model/` | the multipath model |
+| `measure/` | bench measurements: the FFT spur finder, the LO pattern counter, the mismatch command bench, the bias loop-gain bench, the spectrum plot |
 | `tools/` | the finger merge of the extracted path array, the CI minutes table |
 | `signoff/` | the configurations (pohx6, pu_core), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults (`tests/faults/`), project test inputs (`tests/cases/`) |

@@ -108,7 +108,7 @@ schematic):
 
 The floor's sinks put 4480 um2 of gate on the reference's gate node, which slows the
 reference's start-up from 0.55 to 0.74 us to 0.95 to 1.18 us; the bias_startup row allows 2 us.
-The loop gain is measured by Tian's double injection at VCTRL (`model/loop_gain.py`), with the
+The loop gain is measured by Tian's double injection at VCTRL (`measure/loop_gain.py`), with the
 loop's real loads: the combiner through its 200 ohm legs, the path array with every switch on,
 and the wire capacitors. The dominant pole is the seven injection gates.
 

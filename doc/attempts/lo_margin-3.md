@@ -28,7 +28,7 @@ ss_hot at 3.5 GHz (one phase 36.2 %); above that the retimer clock itself collap
 
 Figures (development bench: lo_gen and the six pre-drivers with 150 fF loads in place of the
 path array, reset released 4.5 clocks after the clock starts, 4 ps steps, schematic, the
-`model.lo_pattern` measure; 2026-12-20):
+`measure.lo_pattern` measure; 2026-12-20):
 
 | Corner | 3 GHz cycles | 3 GHz duty | 3 GHz skew | 3.3 GHz | 3.5 GHz | 3.9 GHz |
 |---|---|---|---|---|---|---|
