@@ -4,7 +4,7 @@ VENV := build/venv
 CONFIG := signoff/pohx6.toml
 CORNER ?= tt
 
-.PHONY: all venv check test signoff gds extracted layout-png spectrum slice settling loop stress crossed clean
+.PHONY: all venv check test signoff gds extracted layout-png spectrum slice settling loop stress crossed noise clean
 
 all: venv check gds extracted
 
@@ -19,6 +19,7 @@ check: venv
 	signoff validate $(CONFIG)
 	signoff validate signoff/pu_core.toml
 	signoff validate signoff/pohx6.limits.toml
+	signoff validate benches/noise.toml
 	$(VENV)/bin/python -m compileall -q model measure tools tests
 
 test: venv
@@ -62,6 +63,10 @@ loop: venv
 stress: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/stress.toml stress500 --corner $(CORNER)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/stress.toml stress50 --corner $(CORNER)
+
+# output noise density at every corner, an estimate from .noise with one path on
+noise: venv extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/noise.toml noise --corner tt,ss_hot,ss_cold,ff_cold
 
 # bias, loop, combiner, slice and LO start-up benches at the four crossed corners
 crossed: venv

@@ -366,3 +366,165 @@ def test_cli_fails_without_record(tmp_path, case):
     assert run.returncode != 0
     assert run.stdout == ""
     assert run.stderr.startswith("spurs: ")
+
+
+# OTHER RATIOS
+
+RATIOS = [spurs.Ratio(10, 1), spurs.Ratio(65, 2), spurs.Ratio(200, 1)]
+
+
+def ratio_record(ratio, spur_levels, wanted_dbm=-1.0, lo_hz=LO_HZ):
+    """Record 1/f0 long holding ratio.lo_bin LO periods: wanted tone plus spurs {bin: dBc}."""
+    period = ratio.lo_bin / lo_hz
+    wanted_volts = peak_volts(wanted_dbm)
+    levels = {ratio.wanted_bin: wanted_volts}
+    for number, dbc in spur_levels.items():
+        volts = 10 ** (dbc / 20) * wanted_volts
+        levels[number] = volts / np.sqrt(2) if number == 0 else volts
+    time = uneven_time(period)
+    return time, tones(time, levels, period=period)
+
+
+def ratio_bins(ratio, spur_levels, wanted_dbm=-1.0):
+    """Single-sided amplitudes of bins 0 to one past the band top, as the model gives them."""
+    wanted_volts = peak_volts(wanted_dbm)
+    amplitudes = np.zeros(ratio.band_top_bin + 2, dtype=complex)
+    amplitudes[ratio.wanted_bin] = wanted_volts * np.exp(0.3j)
+    for number, dbc in spur_levels.items():
+        volts = 10 ** (dbc / 20) * wanted_volts
+        amplitudes[number] = volts / np.sqrt(2) if number == 0 else volts * np.exp(-1.1j * number)
+    return amplitudes
+
+
+def test_ratio_bins():
+    assert spurs.Ratio() == (32, 1)
+    assert (spurs.Ratio().wanted_bin, spurs.Ratio().image_bin, spurs.Ratio().band_top_bin) == (33, 31, 144)
+    ratio = spurs.Ratio(65, 2)
+    assert (ratio.wanted_bin, ratio.image_bin, ratio.band_top_bin) == (67, 63, 292)
+    assert spurs.Ratio(10, 1).band_top_bin == 45
+
+
+@pytest.mark.parametrize("ratio", RATIOS)
+@pytest.mark.parametrize("dc_dbc, top_dbc, worst_end", [(-42.0, -38.0, "top"), (-38.0, -42.0, "dc")])
+def test_ratio_band_ends_in_both_orders(ratio, dc_dbc, top_dbc, worst_end):
+    top = ratio.band_top_bin
+    worst_bin = top if worst_end == "top" else 0
+    f0 = LO_HZ / ratio.lo_bin
+    for result in (spurs.measure(*ratio_record(ratio, {0: dc_dbc, top: top_dbc, top + 1: -5.0}), *ratio),
+                   spurs.judge(ratio_bins(ratio, {0: dc_dbc, top: top_dbc, top + 1: -5.0}), f0, *ratio)):
+        assert result.spur_bin == worst_bin
+        assert result.spur_dbc == pytest.approx(-38.0, abs=0.01)
+        assert result.spur_mhz == pytest.approx(worst_bin * f0 / 1e6, abs=1e-6)
+        assert result.wanted_dbm == pytest.approx(-1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("ratio", RATIOS)
+@pytest.mark.parametrize("image_dbc, lo_dbc", [(-36.0, -47.0), (-47.0, -36.0)])
+def test_ratio_image_and_feedthrough(ratio, image_dbc, lo_dbc):
+    levels = {ratio.image_bin: image_dbc, ratio.lo_bin: lo_dbc, ratio.wanted_bin + 1: -60.0}
+    f0 = LO_HZ / ratio.lo_bin
+    for result in (spurs.measure(*ratio_record(ratio, levels), *ratio),
+                   spurs.judge(ratio_bins(ratio, levels), f0, *ratio)):
+        assert result.image_dbc == pytest.approx(image_dbc, abs=0.01)
+        assert result.loft_dbc == pytest.approx(lo_dbc, abs=0.01)
+        assert result.spur_bin == (ratio.image_bin if image_dbc > lo_dbc else ratio.lo_bin)
+        assert result.spur_dbc == pytest.approx(-36.0, abs=0.01)
+
+
+def test_ratio_record_read_at_the_wrong_ratio_loses_the_tone():
+    ratio = spurs.Ratio(65, 2)
+    time, value = ratio_record(ratio, {ratio.image_bin: -40.0})
+    right = spurs.measure(time, value, *ratio)
+    wrong = spurs.measure(time, value)
+    assert right.wanted_dbm == pytest.approx(-1.0, abs=0.005)
+    assert wrong.wanted_dbm < -100
+
+
+def test_judge_agrees_with_measure_at_default_ratio():
+    time, value = spur_record({5: -39.0, 31: -44.0, 144: -41.0})
+    period = spurs.record_period(time, value)
+    from_bins = spurs.judge(spurs.phasors(time, value, time[0], period), 1 / period)
+    assert from_bins == spurs.measure(time, value)
+
+
+@pytest.mark.parametrize("text, expected", [("32", (32, 1)), ("65/2", (65, 2)), (" 200 ", (200, 1)), ("10/3", (10, 3))])
+def test_parse_ratio(text, expected):
+    assert spurs.parse_ratio(text) == expected
+
+
+@pytest.mark.parametrize("text", ["", "abc", "32/0", "0", "1", "65/65", "2/3", "3.5", "-32", "32/", "/2", "65/2/1", "0x20"])
+def test_garbled_ratio_raises(text):
+    with pytest.raises(RecordError):
+        spurs.parse_ratio(text)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "two_d", "no_wanted", "f0_zero", "f0_nan", "float_bin", "bb_above_lo"])
+def test_judge_rejects_bad_bins(damage):
+    ratio = spurs.Ratio(10, 1)
+    amplitudes = ratio_bins(ratio, {0: -40.0})
+    f0, lo_bin, bb_bin = LO_HZ / 10, 10, 1
+    if damage == "short":
+        amplitudes = amplitudes[:ratio.band_top_bin]
+    elif damage == "nan":
+        amplitudes[7] = np.nan
+    elif damage == "two_d":
+        amplitudes = np.vstack((amplitudes, amplitudes))
+    elif damage == "no_wanted":
+        amplitudes[ratio.wanted_bin] = 0
+    elif damage == "f0_zero":
+        f0 = 0.0
+    elif damage == "f0_nan":
+        f0 = np.nan
+    elif damage == "float_bin":
+        lo_bin = 10.0
+    elif damage == "bb_above_lo":
+        bb_bin = 11
+    with pytest.raises(RecordError):
+        spurs.judge(amplitudes, f0, lo_bin, bb_bin)
+
+
+@pytest.mark.parametrize("option", [["--ratio", "65/2"], ["--ratio=65/2"]])
+def test_cli_ratio(tmp_path, option):
+    ratio = spurs.Ratio(65, 2)
+    time, value = ratio_record(ratio, {0: -44.0, ratio.band_top_bin: -39.0, ratio.image_bin: -47.0,
+                                       ratio.lo_bin: -51.0}, wanted_dbm=-2.0)
+    write_wrdata(tmp_path / "vdiff.txt", time, value)
+    run = run_cli(*option, signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["wanted_dbm"]) == pytest.approx(-2.0, abs=0.01)
+    assert float(figures["spur_dbc"]) == pytest.approx(-39.0, abs=0.01)
+    assert float(figures["spur_mhz"]) == pytest.approx(292 * LO_HZ / 65 / 1e6, abs=0.01)
+    assert float(figures["image_dbc"]) == pytest.approx(-47.0, abs=0.01)
+    assert float(figures["loft_dbc"]) == pytest.approx(-51.0, abs=0.01)
+
+
+def test_cli_default_ratio_is_32(tmp_path):
+    time, value = spur_record({31: -47.0, 144: -39.0})
+    write_wrdata(tmp_path / "vdiff.txt", time, value)
+    assert run_cli("--ratio", "32", signoff_dir=tmp_path).stdout == run_cli(signoff_dir=tmp_path).stdout
+
+
+def test_cli_settling_at_a_ratio(tmp_path):
+    ratio = spurs.Ratio(10, 1)
+    period = ratio.lo_bin / LO_HZ
+    time = np.union1d(uneven_time(period, seed=7), uneven_time(period, start=START + period, seed=8))
+    elapsed = time - START
+    value = 0.4 * np.cos(2 * np.pi * ratio.wanted_bin * elapsed / period) + 0.02 * np.exp(-elapsed / (period / 3))
+    write_wrdata(tmp_path / "vdiff.txt", time, value)
+    run = run_cli("--settling", "--ratio", "10", signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    expected = spurs.settling_dbc(time, value, *ratio)
+    assert float(run.stdout.split(" = ")[1]) == pytest.approx(expected, abs=0.001)
+    assert expected > -40
+
+
+@pytest.mark.parametrize("arguments", [["--ratio", "abc"], ["--ratio"], ["--ratio", "32/0"], ["--ratio=65/2.5"],
+                                       ["--rate", "32"], ["--ratio", "1/2"]])
+def test_cli_rejects_garbled_ratio(tmp_path, arguments):
+    time, value = good_record()
+    write_wrdata(tmp_path / "vdiff.txt", time, value)
+    run = run_cli(*arguments, signoff_dir=tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert run.stderr.startswith("spurs: ")
