@@ -4,7 +4,7 @@ VENV := build/venv
 CONFIG := signoff/pohx6.toml
 CORNER ?= tt
 
-.PHONY: all venv check test signoff gds extracted layout-png spectrum slice settling loop stress crossed noise clean
+.PHONY: all venv check test signoff gds extracted layout-png spectrum slice settling loop stress crossed noise products sweep clean
 
 all: venv check gds extracted
 
@@ -20,6 +20,8 @@ check: venv
 	signoff validate signoff/pu_core.toml
 	signoff validate signoff/pohx6.limits.toml
 	signoff validate benches/noise.toml
+	signoff validate benches/sweep.toml
+	signoff validate benches/products.toml
 	$(VENV)/bin/python -m compileall -q model measure tools tests
 
 test: venv
@@ -63,6 +65,24 @@ loop: venv
 stress: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/stress.toml stress500 --corner $(CORNER)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/stress.toml stress50 --corner $(CORNER)
+
+# the model against the transistors, product by product, at 500 and 50 MHz
+products: venv extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/products.toml model --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) spec500 --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) spec50 --corner $(CORNER)
+	$(VENV)/bin/python -m measure.products build/signoff/products.sim.model/spec/model/$(CORNER)/model_params.json \
+	  500e6 build/signoff/pohx6.sim.spec500/spec/spec500/$(CORNER)/vdiff.txt 1 \
+	  50e6 build/signoff/pohx6.sim.spec50/spec/spec50/$(CORNER)/vdiff.txt 1
+
+# the model over fLO 50 MHz to 1 GHz and fBB 1 to 50 MHz, transistor points beside it
+sweep: venv extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) model --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/sweep.toml spec200 --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/sweep.toml spec500_bb50 --corner $(CORNER)
+	$(VENV)/bin/python -m measure.sweep build/signoff/pohx6.sim.model/spec/model/$(CORNER)/model_params.json \
+	  200e6 6.25e6 build/signoff/sweep.sim.spec200/spec/spec200/$(CORNER)/vdiff.txt \
+	  500e6 50e6 build/signoff/sweep.sim.spec500_bb50/spec/spec500_bb50/$(CORNER)/vdiff.txt
 
 # output noise density at every corner, an estimate from .noise with one path on
 noise: venv extracted

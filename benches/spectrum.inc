@@ -1,6 +1,7 @@
 .include spice/pohx6.spice
 
-.param fbb={flo/32} tclk={1/(6*flo)} tbb={32/flo}
+.param lo_per_bb=32
+.param fbb={flo/lo_per_bb} tclk={1/(6*flo)} tbb={lo_per_bb/flo}
 .param tset=50n tstop={tset+periods*tbb} tmax={tclk/30}
 .param theta=60
 .param tclkedge=37.5p tpinedge=125p trst=1n

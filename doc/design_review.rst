@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work. The first round (R1 to R11) worked concrete
 cases through the plan; the second (C1 to C5) added cases found by reading the plan and the
 specification. Each line names the test or run that answers the finding and what that run
-gave. Figures are schematic simulations; the run is named in the line.
+gave. Figures are schematic simulations unless the line says otherwise; the run is named in the line.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +83,16 @@ gave. Figures are schematic simulations; the run is named in the line.
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
      - medium
-     - The clock keeps running; per-path errors are fitted from window averages
-     - ``mc`` bench (fit and model come with the model)
-     - not built; open
+     - The clock keeps running; per-device gains and offsets are fitted from window middles and split by minimum norm (F5)
+     - ``mc`` bench, 8 samples; the fit's synthetic tests; a development run with one slice widened by 2 %
+     - model_err_db 0.21 to 1.84 dB over 8 samples (``signoff sim``, 2026-12-20, extracted core). The one-slice plant raised its device's current by only 0.29 % (its own kickback) and moved the device sharing its gate node by 0.14 %, so the 5/6 split is seen on the drain ammeters' pair sums (0.231 %) and the fit matches them to 0.006 %, not on the plant itself; fixed
 
    * - R11
      - A wrong flop preset self-corrects and passes lostart; a combiner fault on the mismatch row reruns eight long samples
      - low
-     - The ring fault is a wrong NOR tap; the combiner fault is caught by the combiner bench
-     - ``[[fault]]`` ring_nor_tap on ``lo_startup``
-     - ring_nor_tap caught by lo_startup: 999 cycles at every corner and release phase; fixed for the ring; the combiner fault comes with the model
+     - The ring fault is a wrong NOR tap; the combiner fault (one resistor drawn 1 um long) is caught by the combiner bench, and the model fed the combiner's node gains shows the same image
+     - ``[[fault]]`` ring_nor_tap on ``lo_startup``; combiner_length on ``combiner_image`` and on ``combiner_model_image``
+     - ring_nor_tap: 999 cycles at every corner and release phase. combiner_length: combiner image -41.5 dBc and model image -41.5 dBc at tt against -65.5 dBc nominal (``signoff sim`` on a patched copy, 2026-12-20); fixed
 
    * - C1
      - RST during the EN-off sequence resets the controller to drv_en = EN = 0, so all switches open while the chokes still carry current
@@ -125,9 +125,9 @@ gave. Figures are schematic simulations; the run is named in the line.
    * - C5
      - The mismatch bench feeds LO skew to the model twice (window averages across switching edges already contain it)
      - medium
-     - Fit gains only to current from the middle of each window, clear of the edges; feed edge skews separately; test with skew alone
-     - the model's extraction test
-     - not built; open: rule in the mc bench's description
+     - Gains are fitted only to current from the middle half of each window, between the measured edges; edge skews are measured at the core's LO inputs and fed separately
+     - the fit's tests with a skew alone (the fit returns no gain error, the edge measure the skew); a development run with 10 fF on L2
+     - synthetic: +6 ps comes back as 6.0 ps with gains unchanged to 1e-5. On transistors the 10 fF moved path 2's skews by 0.51 and 0.44 ps and still moved two fitted gains by 0.06 %, about 0.1 % per ps through the kickback's recovery, well inside the 2 dB row; fixed
 
 Corners, margins and the drawn core
 -----------------------------------
@@ -353,3 +353,51 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - None: the former was not taken
      - the review's runs at ss_hot, lostart fixture at 3 GHz, schematic
      - former output spread 0.67 % over the phases at ss_hot, against 0.40 % for the present buffer; no action
+
+
+The model
+---------
+
+The model and the mismatch fit were built to the plan as fixed by F4 and F5 of the review of
+the remaining plan. The worst product's mechanism and the settling on the extracted core were
+found on the way (M1, M2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result and status
+
+   * - F4
+     - The mc fit's gains already hold the combiner's node errors and lostart's per-phase edges; fed to the model again they move a -56 dBc image by +2.6 to -3.8 dB
+     - high
+     - In the agreement run every per-node and per-path term comes from the fit; the combiner is nominal and the common duty and edges are the mean of the same record. Only ``combmodel`` feeds node gains
+     - test: one node error as a node gain and through the fit gives the same image within 0.1 dB; ``mc`` 8 samples
+     - test passes; model_err_db at most 1.84 dB in the mismatch run (``signoff sim``, 2026-12-20); fixed
+
+   * - F5
+     - Two adjacent paths conduct in every window, so six pair sums of rank 5 cannot give one path's gain; a test expecting a plant back exactly fails
+     - medium
+     - The fit solves for the pair sums and takes the minimum-norm split; tests expect the 5/6 and 1/6 pattern
+     - tests: one-device plant gives exactly 5/6 and 1/6; the pair sums and the image and feedthrough phasors equal the planted ones
+     - tests pass; fixed
+
+   * - M1
+     - 3fLO+3fBB, the worst product at three corners (-41.9 dBc at ss_cold and 50 MHz), has no mechanism in a static model, and no circuit change lowered it
+     - medium
+     - Found: the six paths' even-order common-mode current ripples the drains' open common mode (11 to 31 mV at 2fLO), which with the differential swing acts back on the conducting devices. The model leaves this drain term out. Off-chip common-mode termination (+8 dB) or an on-chip damper (+3.6 to 4.1 dB for 1.4 dB of wanted level) would lower it; the damper is later work
+     - quasi-static and six-path development runs (design notes, section What sets 3fLO+3fBB), 2026-12-20
+     - drains held at the supply: -66.7 dBc against -48.6 with the load; recorded common-mode ripple alone on the drains: -54.1 dBc; open, the row is met (worst -41.9 dBc against -35)
+
+   * - M2
+     - Settling had not been shown on the extracted core with the present bias; at 50 MHz two periods from 50 ns differ by -57.2 dBc against -60 dBc
+     - low
+     - The 50 MHz benches record from 70 ns; the difference sat in bins 0 to 5 and the worst product agreed to 0.001 dB
+     - ``make settling`` on the extracted core, tt
+     - -65.0 dBc at 500 MHz (from 50 ns) and -65.2 dBc at 50 MHz (from 70 ns), 2026-12-20; fixed
+

@@ -1,13 +1,11 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from measure import ngspice
 from measure import series as slice_series
-from measure.mc_bench import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 NODES = 6
@@ -71,16 +69,9 @@ def model_image_dbc(gains, amplitude_v, series):
 
 
 def run_combiner(run_dir, header, netlist, pdk_root):
-    run_dir = Path(run_dir)
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
-    (run_dir / "combiner.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
-    (run_dir / "nodes.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "-o", "combiner.log", "combiner.sp"], cwd=run_dir)
-    log_path = run_dir / "combiner.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise CombinerError(f"ngspice failed (exit {result.returncode}); see {log_path}")
-    return read_nodes(run_dir / "nodes.txt")
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT)
+    ngspice.run(run_dir, "combiner", deck, pdk_root, outputs=("nodes.txt",))
+    return read_nodes(Path(run_dir) / "nodes.txt")
 
 
 def main():

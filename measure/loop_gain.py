@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.mc_bench import spiceinit
+from measure import ngspice
 
 CELL = "bias_gen"
 OPENED = "bias_gen_open"
@@ -204,20 +203,11 @@ def read_run(path):
 def run(run_dir, header, netlist, pdk_root):
     run_dir = Path(run_dir)
     opened, _ = open_loop(Path(netlist).read_text())
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
     sweep = {f"{name}_sweep": SWEEP.format(points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ,
                                            record=f"{name}_injection.txt")
              for name in ("voltage", "current")}
     deck = DECK.format(header=header, netlist=netlist, opened=opened, opened_name=OPENED, **sweep)
-    (run_dir / "loop.sp").write_text(deck)
-    for name in ("voltage_injection.txt", "current_injection.txt"):
-        (run_dir / name).unlink(missing_ok=True)
-
-    result = subprocess.run(["ngspice", "-b", "-o", "loop.log", "loop.sp"], cwd=run_dir)
-    log_path = run_dir / "loop.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise LoopError(f"ngspice failed (exit {result.returncode}); see {log_path}")
+    ngspice.run(run_dir, "loop", deck, pdk_root, outputs=("voltage_injection.txt", "current_injection.txt"))
 
     frequency, v1, i1 = read_run(run_dir / "voltage_injection.txt")
     frequency2, v2, i2 = read_run(run_dir / "current_injection.txt")

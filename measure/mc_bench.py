@@ -1,16 +1,14 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import series, spurs, window_fit
+from measure import ngspice, series, spurs, window_fit
 from model import multipath
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 DECK = """\
 pohx6 mismatch sample, fLO 500 MHz
@@ -38,30 +36,14 @@ class SampleError(Exception):
     pass
 
 
-def spiceinit(pdk_root):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        lines.append(f"osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
-
-
 def run_sample(run_dir, header, netlist, pdk_root):
     """Spur figures and power of one transient; it leaves paths.txt for the window fit."""
     run_dir = Path(run_dir)
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
-    (run_dir / "mc.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT,
-                                                    lo_nodes=LO_NODES, gate_nodes=GATE_NODES))
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, lo_nodes=LO_NODES, gate_nodes=GATE_NODES)
+    log = ngspice.run(run_dir, "mc", deck, pdk_root, outputs=("vdiff.txt", "paths.txt"))
+    log_path = run_dir / "mc.log"
     record = run_dir / "vdiff.txt"
     paths = run_dir / "paths.txt"
-    record.unlink(missing_ok=True)
-    paths.unlink(missing_ok=True)
-
-    result = subprocess.run(["ngspice", "-b", "-o", "mc.log", "mc.sp"], cwd=run_dir)
-    log_path = run_dir / "mc.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise SampleError(f"ngspice failed (exit {result.returncode}); see {log_path}")
     power = re.search(r"^power_mw = (\S+)$", log, re.M)
     if not power or not record.exists() or not paths.exists():
         raise SampleError(f"the transient left no power figure or record; see {log_path}")

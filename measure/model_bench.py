@@ -1,15 +1,12 @@
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import combiner_model, lo_pattern, spurs
+from measure import combiner_model, lo_pattern, ngspice, spurs, switching
 from measure import series as slice_series
-from measure.mc_bench import spiceinit
 from model import multipath
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,16 +34,9 @@ class ModelBenchError(ValueError):
 
 def run_lostart(run_dir, header, netlist, pdk_root):
     """Common duty and edge times of the LO inputs, from the LO start-up bench at 3 GHz."""
-    run_dir = Path(run_dir)
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
-    (run_dir / "lostart.sp").write_text(LOSTART_DECK.format(header=header, netlist=netlist, root=ROOT))
-    (run_dir / "lo_pattern.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "-o", "lostart.log", "lostart.sp"], cwd=run_dir)
-    log_path = run_dir / "lostart.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise ModelBenchError(f"ngspice failed (exit {result.returncode}); see {log_path}")
-    figures = lo_pattern.measure(lo_pattern.read_table(run_dir / "lo_pattern.txt"))
+    deck = LOSTART_DECK.format(header=header, netlist=netlist, root=ROOT)
+    ngspice.run(run_dir, "lostart", deck, pdk_root, outputs=("lo_pattern.txt",))
+    figures = lo_pattern.measure(lo_pattern.read_table(Path(run_dir) / "lo_pattern.txt"))
     if figures.get("cycles", lo_pattern.NOT_REACHED) >= lo_pattern.NOT_REACHED:
         raise ModelBenchError("the LO never held a correct pattern")
     return lo_timing(figures)
@@ -63,9 +53,22 @@ def lo_timing(figures):
             "off_edge_s": figures["out_rise_ps"] * 1e-12 / EDGE_SPAN}
 
 
-def params_at(parameters, lo_hz):
-    """Model parameters at one fLO: the duty error and edges stay fixed in seconds."""
+def switching_key(lo_hz):
+    return f"{lo_hz:.6g}"
+
+
+def params_at(parameters, lo_hz, measured_switching=False):
+    """Model parameters at one fLO: the duty error and edges stay fixed in seconds.
+
+    With measured_switching, the switching bench's series at that fLO replaces pulse times series."""
+    switching_series = None
+    if measured_switching:
+        stored = parameters.get("switching", {}).get(switching_key(lo_hz))
+        if stored is None:
+            raise ModelBenchError(f"no switching series at {lo_hz:g} Hz")
+        switching_series = np.array(stored)[..., 0] + 1j * np.array(stored)[..., 1]
     return multipath.Params(
+        switching_series=switching_series,
         series=np.asarray(parameters["series"]),
         amplitude_v=parameters["amplitude_v"],
         duty=1 / 3 + parameters["duty_error_s"] * lo_hz,
@@ -89,8 +92,12 @@ def figures_at(params, lo_hz, lo_bin=spurs.LO_BIN, bb_bin=1):
     return figures
 
 
-def main():
+def main(arguments=None):
+    arguments = list(sys.argv[1:] if arguments is None else arguments)
     try:
+        if arguments[:1] != ["--switching"] and arguments:
+            raise ModelBenchError("usage: python3 -m measure.model_bench [--switching FLO_HZ ...]")
+        switching_lo = [float(value) for value in arguments[1:]]
         run_dir = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -100,16 +107,26 @@ def main():
         parameters = {"gate_dc_v": series.gate_dc_v, "series": list(series.coefficients),
                       "output_ohm": series.output_ohm, "amplitude_v": amplitude}
         parameters.update(run_lostart(run_dir, header, netlist, pdk_root))
+        parameters["switching"] = {}
+        for lo_hz in switching_lo:
+            folder = Path(run_dir) / f"switching_{lo_hz:.0f}"
+            folder.mkdir(exist_ok=True)
+            measured = switching.run(folder, header, netlist, pdk_root, lo_hz)
+            parameters["switching"][switching_key(lo_hz)] = np.stack(
+                [measured.series.real, measured.series.imag], axis=-1).tolist()
         printed = {}
         for prefix, lo_hz in SPECTRA:
             for name, value in figures_at(params_at(parameters, lo_hz), lo_hz).items():
                 printed[f"{prefix}_{name}"] = value
+        for lo_hz in switching_lo:
+            for name, value in figures_at(params_at(parameters, lo_hz, True), lo_hz).items():
+                printed[f"s{lo_hz / 1e6:.0f}_{name}"] = value
         (Path(run_dir) / "model_params.json").write_text(json.dumps(parameters, indent=1) + "\n")
     except KeyError as error:
         print(f"model_bench: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (ModelBenchError, combiner_model.CombinerError, slice_series.SeriesError, spurs.RecordError,
-            OSError, ValueError) as error:
+    except (ModelBenchError, combiner_model.CombinerError, slice_series.SeriesError, switching.SwitchingError,
+            spurs.RecordError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

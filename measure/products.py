@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import spurs
-from measure.model_bench import PRODUCTS, EVEN_LO_REACH, params_at
+from measure.model_bench import PRODUCTS, EVEN_LO_REACH, params_at, switching_key
 from model import multipath
 
 NAMES = {"wanted": "wanted fLO+fBB (dBm)", "image": "image fLO-fBB", "loft": "LO feedthrough fLO",
@@ -32,8 +32,8 @@ def record_levels(path, periods):
     return levels(spurs.phasors(time, value, time[0], period, TOP_BIN))
 
 
-def model_levels(parameters, lo_hz):
-    params = params_at(parameters, lo_hz)
+def model_levels(parameters, lo_hz, measured_switching=False):
+    params = params_at(parameters, lo_hz, measured_switching)
     bins = multipath.output_bins(params, [(1, 1.0, 0.0)], spurs.LO_BIN, lo_hz / spurs.LO_BIN, TOP_BIN)
     return levels(bins)
 
@@ -42,15 +42,14 @@ def table(parameters, records):
     """Markdown rows: product, then model and transistors at each fLO."""
     columns = []
     for lo_hz, path, periods in records:
-        columns.append((lo_hz, model_levels(parameters, lo_hz), record_levels(path, periods)))
-    header = "| Product | " + " | ".join(f"{lo / 1e6:g} MHz model | {lo / 1e6:g} MHz transistors"
-                                           for lo, _, _ in columns) + " |"
-    lines = [header, "|---" * (1 + 2 * len(columns)) + "|"]
+        mhz = f"{lo_hz / 1e6:g} MHz"
+        columns.append((f"{mhz} model, pulse", model_levels(parameters, lo_hz)))
+        if switching_key(lo_hz) in parameters.get("switching", {}):
+            columns.append((f"{mhz} model, switching bench", model_levels(parameters, lo_hz, True)))
+        columns.append((f"{mhz} transistors", record_levels(path, periods)))
+    lines = ["| Product | " + " | ".join(name for name, _ in columns) + " |", "|---" * (1 + len(columns)) + "|"]
     for key, label in NAMES.items():
-        cells = []
-        for _, model, transistors in columns:
-            cells += [f"{model[key]:.1f}" if model[key] > -200 else "below -200",
-                      f"{transistors[key]:.1f}"]
+        cells = [f"{levels_[key]:.1f}" if levels_[key] > -200 else "below -200" for _, levels_ in columns]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -1,11 +1,12 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+
+from measure import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICES_PER_DEVICE = 3
@@ -94,17 +95,8 @@ def read(run_dir, log_name="series.log"):
 
 def run(run_dir, header, netlist, pdk_root):
     """Simulate the slice transfer through signoff's header and netlist, and fit it."""
-    from measure.mc_bench import spiceinit
-
-    run_dir = Path(run_dir)
-    (run_dir / ".spiceinit").write_text(spiceinit(pdk_root))
-    (run_dir / "series.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
-    (run_dir / "series.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "-o", "series.log", "series.sp"], cwd=run_dir)
-    log_path = run_dir / "series.log"
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise SeriesError(f"ngspice failed (exit {result.returncode}); see {log_path}")
+    ngspice.run(run_dir, "series", DECK.format(header=header, netlist=netlist, root=ROOT), pdk_root,
+                outputs=("series.txt",))
     return read(run_dir)
 
 

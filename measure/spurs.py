@@ -5,6 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from measure import ngspice
+
 # bench ratio fLO / fBB = 32, one baseband period a record
 LO_PER_BASEBAND = 32
 LO_BIN = LO_PER_BASEBAND
@@ -82,14 +84,7 @@ def read_record(path):
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
 
     rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path} line {number} is not numbers: {line.strip()[:60]!r}") from None
+    for number, values in ngspice.numeric_rows(lines, path, RecordError):
         if len(values) < 2:
             raise RecordError(f"{path} line {number} has fewer than 2 columns")
         rows.append(values[:2])

@@ -57,12 +57,33 @@ def sweep(parameters):
     return "\n".join(rows)
 
 
+def points(parameters, records):
+    """Model and transistors side by side at the fLO and fBB of each transistor record."""
+    rows = ["| fLO (MHz) | fBB (MHz) | Wanted, model (dBm) | Wanted, transistors (dBm) | Worst, model (dBc) | "
+            "Worst, transistors (dBc) | Transistors' worst product |",
+            "|---|---|---|---|---|---|---|"]
+    for lo_hz, bb_hz, path in records:
+        lo_bin, bb_bin = ratio_of(lo_hz, bb_hz)
+        model, _ = point(parameters, lo_hz, bb_hz)
+        measured = spurs.measure(*spurs.read_record(path), lo_bin, bb_bin)
+        rows.append(f"| {lo_hz / 1e6:g} | {bb_hz / 1e6:g} | {model.wanted_dbm:.2f} | {measured.wanted_dbm:.2f} | "
+                    f"{model.spur_dbc:.1f} | {measured.spur_dbc:.1f} | "
+                    f"{product_name(measured.spur_bin, lo_bin, bb_bin)} |")
+    return "\n".join(rows)
+
+
 def main(arguments=None):
     arguments = list(sys.argv[1:] if arguments is None else arguments)
     try:
-        if len(arguments) != 1:
-            raise ValueError("usage: python3 -m measure.sweep MODEL_PARAMS.json")
-        print(sweep(json.loads(Path(arguments[0]).read_text())))
+        if not arguments or (len(arguments) - 1) % 3:
+            raise ValueError("usage: python3 -m measure.sweep MODEL_PARAMS.json [FLO_HZ FBB_HZ RECORD ...]")
+        parameters = json.loads(Path(arguments[0]).read_text())
+        records = [(float(arguments[i]), float(arguments[i + 1]), arguments[i + 2])
+                   for i in range(1, len(arguments), 3)]
+        print(sweep(parameters))
+        if records:
+            print()
+            print(points(parameters, records))
     except (OSError, ValueError, KeyError, spurs.RecordError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from test_window_fit import CURRENT, GM, LO_PERIOD, RAMP, SWING, synthetic_record
 
-from measure import mc_bench, series, spurs, window_fit
+from measure import mc_bench, ngspice, series, spurs, window_fit
 from model import multipath
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,9 +20,9 @@ def run_command(environment):
 
 
 def test_spiceinit_loads_the_kit_models_on_one_thread():
-    text = mc_bench.spiceinit("/kit")
+    text = ngspice.spiceinit("/kit")
     assert "set num_threads=1" in text.splitlines()
-    for name in mc_bench.OSDI:
+    for name in ngspice.OSDI:
         assert f"osdi /kit/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" in text
 
 

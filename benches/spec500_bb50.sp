@@ -1,0 +1,5 @@
+pohx6 output spectrum, fLO 500 MHz, fBB 50 MHz
+.param flo=500e6 tgrid=1p periods=1
+.include benches/spectrum.inc
+.param lo_per_bb=10
+.end

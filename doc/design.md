@@ -220,16 +220,17 @@ the table.
 The spectrum benches start in their running state. The operating point is taken with paths 0
 and 1 conducting (their pre-driver outputs held low by `.ic`) and the baseband at 60 deg, where
 those two paths draw no differential current, so the chokes start with their running current.
-RST pulses for 1 ns at the start, and the record is one baseband period from 50 ns, on a 1 ps
+RST pulses for 1 ns at the start, and the record is one baseband period from 50 ns (70 ns at 50 MHz), on a 1 ps
 grid (5 ps at 50 MHz) from `linearize`. The choke's differential mode (1 uH into the 50 ohm
 half-load, 20 ns) sets the settling.
 
-Settling was shown once with `make settling` (two consecutive periods from 50 ns, tt,
-schematic, 2026-12-19): the periods differ by at most -63.5 dBc at 500 MHz and -60.2 dBc at
-50 MHz, relative to the wanted tone, over bins 0 to 144. With a 30 ns start the 500 MHz
-periods differed by -59 dBc (Design failures, "Spectrum record not settled at 30 ns").
-Settling has not been shown again with the extracted core and the present bias; the chokes'
-time constant, which sets it, is unchanged.
+Settling was shown with `make settling` (two consecutive periods, tt, extracted core,
+`signoff sim`, 2026-12-20): the periods differ by at most -65.0 dBc at 500 MHz and -65.2 dBc at
+50 MHz, relative to the wanted tone, over bins 0 to 144. The 50 MHz benches record from 70 ns.
+From 50 ns, as before, the 50 MHz periods differed by -57.2 dBc, all of it in bins 0 to 5 (the
+chokes' start error decaying with 22 ns), while the worst product agreed to 0.001 dB (Design
+failures, "50 MHz record not settled at 50 ns on the extracted core"). On the schematic core of
+2026-12-19 they had differed by -60.2 dBc from 50 ns.
 
 ## Level chain
 
@@ -265,9 +266,145 @@ The controller `pohx6_ctrl` comes with the enable bench. Its rules, fixed by the
 - The enable bench applies RST pulses during the EN-off ramp, stops the clock for a long time
   at 85 C, starts it late, and releases RST at a baseband peak with a low fBB (C2, C3).
 
-## Mismatch bench and model fit (not built yet)
+## Model
 
-The `mc` bench prints the spectrum figures of each sample now. When the model's fit lands, it
-fits per-device gains only to current from the middle of each 1/6-period window, clear of the
-switching edges, and feeds the measured edge skews separately, so skew is not counted twice
-(C5). A synthetic case with skew alone tests the extraction.
+The multipath model (`model/multipath.py`) gives each of the twelve path devices a drain
+current equal to its transconductor's power series in its own gate voltage (with its DC
+offset), times its path's switching function, times its gain. Path k's gate carries
+Re(a e^{j(wBB t + k 60 deg)}) times its node's gain and its own phase error. Its switching
+function is a 1/3-duty pulse with linear edges, delayed by k T/6 and by its own turn-on and
+turn-off errors. The model sums every product k fLO + m fBB up to the 17th LO harmonic in
+the frequency domain, takes i_P - i_N and multiplies it by the bench load's differential
+half-circuit impedance (choke, its parallel resistance at Q = 20, pads, half the 100 ohm load
+and the conducting devices' output resistance). A measured switching series (the LO harmonics
+of one device's current, each a power series in its gate voltage) can replace the product of
+pulse and series. The model uses numpy only; nothing in it needs scipy.
+
+Every parameter comes from a bench that the same command runs at the same corner:
+
+| Parameter | Bench | Code |
+|---|---|---|
+| Power series to 7th order over the gate DC +-0.2 V, output resistance | slice transfer: one slice, switch on, gate swept through 4.38 kohm, gate DC read from the bias generator (`benches/series.inc`) | `measure/series.py` |
+| Gate swing a | combiner AC, positive sequence of the six nodes | `measure/combiner_model.py` |
+| Common duty and edge times | lostart at 3 GHz, release at half a period | `measure/model_bench.py` |
+| Switching series | paths 0 and 3 on their two shared gate nodes, real combiner, bias and pre-drivers, drains at the supply, four DC gate drives (`benches/switching.inc`) | `measure/switching.py` |
+| Per-device gains, phases, offsets; per-path skews | the mismatch transient (window fit) | `measure/window_fit.py` |
+
+Three command benches run the model in the sign-off. `model` prints its spectrum figures at
+500 and 50 MHz at every corner, with the pulse and, at 500 MHz, with the switching series.
+`combmodel` feeds it the combiner bench's six node gains with nominal paths, so the planted
+combiner fault moves the model's image (only this bench takes node gains, F4). `mc` feeds it
+each mismatch sample's fitted devices and skews. The slice series at tt gives 30.5 mS and
+6.07 mA for a path device at a 0.669 V gate DC and 537 ohm on each side, with a fit residual
+of 4 nA (`signoff sim`, 2026-12-20, extracted core).
+
+## Mismatch fit and the agreement row
+
+`mc` rebuilds each side's pin current from the bench's choke current, the choke's parallel
+resistance, the 100 ohm load and the pad, and finds every edge of the six LO inputs of the
+core. The edges give each path's turn-on and turn-off skew (mean removed) and the common duty
+and edge times. In each 1/6-period window the middle half, between the measured edges, is
+averaged for every LO cycle of the baseband period. Those 32 averages are fitted against the
+baseband phase (DC, the fundamental and harmonics 2 to 4), which gives the pair sum of the two
+paths conducting in that window and its DC. The six pair sums have rank 5: a gain pattern
+that turns 120 deg from path to path, which makes neither image nor LO feedthrough, is
+invisible, so the fit takes the minimum-norm solution (F5). The gains are fitted only from
+window middles and the skews only from the LO edges, so skew is not counted twice (C5). The
+combiner is nominal in this run, and the common duty and edges are the mean over the six
+paths of the same record, so no systematic term enters twice (F4). We take those common terms
+from the record itself rather than from a lostart run, which would add about a CPU minute a
+sample.
+
+Mismatch run at tt, 8 fixed seeds (`signoff sim signoff/pohx6.toml mc --corner tt --samples 8`,
+2026-12-20, extracted core, the other blocks schematic); model_err_db is the distance between
+the model's image and the transistors', with its sign in brackets:
+
+| Sample | Image, transistors | Image, model | model_err_db | LO feedthrough, transistors, model | Fitted gain, phase, offset sigma | Skew sigma |
+|---|---|---|---|---|---|---|
+| 1 | -56.14 dBc | -55.93 dBc | 0.21 (+0.21) | -45.73, -46.46 dBc | 0.62 %, 0.13 deg, 1.58 mV | 2.24 ps |
+| 2 | -48.00 dBc | -46.39 dBc | 1.62 (+1.62) | -46.67, -47.69 dBc | 0.59 %, 0.12 deg, 1.46 mV | 2.59 ps |
+| 3 | -41.95 dBc | -41.41 dBc | 0.54 (+0.54) | -53.47, -54.34 dBc | 0.58 %, 0.17 deg, 1.06 mV | 3.58 ps |
+| 4 | -45.79 dBc | -45.49 dBc | 0.30 (+0.30) | -40.63, -41.51 dBc | 0.36 %, 0.14 deg, 1.38 mV | 3.33 ps |
+| 5 | -47.35 dBc | -46.85 dBc | 0.50 (+0.50) | -42.41, -43.34 dBc | 0.55 %, 0.17 deg, 1.46 mV | 3.54 ps |
+| 6 | -50.52 dBc | -48.68 dBc | 1.84 (+1.84) | -48.99, -50.05 dBc | 0.43 %, 0.21 deg, 1.13 mV | 3.27 ps |
+| 7 | -47.29 dBc | -48.61 dBc | 1.33 (-1.33) | -50.15, -50.84 dBc | 0.57 %, 0.12 deg, 1.25 mV | 3.04 ps |
+| 8 | -46.54 dBc | -46.03 dBc | 0.52 (+0.52) | -43.40, -44.17 dBc | 0.76 %, 0.20 deg, 1.54 mV | 3.07 ps |
+
+`model_agreement` is met in every sample, worst 1.84 dB (sample 6), with little margin. The
+model reads LO feedthrough 0.7 to 1.1 dB low, because the offsets are turned into gate volts
+through the slice bench's slope, not the lower gm seen at the pins.
+
+Two development runs of the same transient (nominal, no mismatch, 2026-12-20) tested the fit
+on transistors. Slice 0's MA widened by 2 % (a third of path 0's side-P device) raised that
+device's current by 0.29 % rather than 0.58 %, because its own larger kickback eats about
+half, and it moved device B of path 3 (on the same gate node) by 0.14 % and the neighbours by
+0.04 to 0.1 %. Zero-volt ammeters in all 36 drains showed this, and the minimum-norm split of
+the ammeters' pair sums gives the 5/6 and 1/6 pattern (0.231 % on path 0), which the fit
+matches to about 0.006 % of a device phasor. So the fit returns what the pins show, and a
+one-slice width change is not a lone device change. A 10 fF load on L2 alone moved path 2's
+skews by 0.51 and 0.44 ps and still moved the fitted gains of paths 1 and 4 by about 0.06 %,
+so about 0.1 % of gain per ps of skew reaches the window middles through the kickback's 1 ns
+recovery. The skews are taken at the LO inputs; the instants at which the device currents
+cross half their on-level differ from them by up to 0.55 ps.
+
+## What sets 3fLO+3fBB
+
+3fLO+3fBB, the worst product at tt, ss_cold and ff_cold, comes from the voltage on the shared
+drains, not from any path device switching on its own. The six devices on each side draw an
+even-order common-mode current, mostly at 2fLO +- 2fBB (and 4fLO -+ 2fBB and 6fLO), which adds
+over the six paths. The 100 ohm load carries no common-mode current, so the drains' common
+mode sees only the pads, the chokes and their parallel resistance: 11 to 13 mV of ripple at
+2fLO at 500 MHz, 31 mV at 50 MHz, 52 mV at 6fLO. That ripple, with the differential swing,
+acts back on the conducting devices. The result is third order (ripple as v squared, device
+as v) and lands on 3 = 0 x 6 + 3, so it adds over the paths too. At 50 MHz the chokes leave
+more ripple, which offsets the lower frequency, so the product is as high there.
+
+Targeted runs (development decks, `signoff sim`, 2026-12-20, tt and 500 MHz unless stated,
+extracted core unless stated). Quasi-static runs hold the baseband at DC at a set of phases
+and record one LO period each, read in two dimensions (LO harmonic against baseband phase):
+
+| Run | Set-up | 3fLO+3fBB (3fLO-3fBB) |
+|---|---|---|
+| spec500, spec50, spec500 at ss_cold | reference, sign-off run | -50.2, -47.9, -43.7 dBc |
+| whole IP, quasi-static | 6 baseband phases, bench load | -48.6 (-51.8) dBc |
+| whole IP, quasi-static | drains held at the supply | -66.7 (-72.6) dBc |
+| whole IP, quasi-static | load midpoint to VDD by 100 pF (common mode 25 ohm) | -56.5 (-59.7) dBc; 2fLO ripple 13.2 to 4.5 mV |
+| one gate-node pair | paths 0 and 3 on their nodes, real combiner, bias and pre-drivers, drains at the supply | -77.5 dBc |
+| six paths | pre-drivers from ideal 1/3 pulses, drains at the supply | -69.0 (-67.3) dBc |
+| six paths | the same with the bench load (schematic core: -48.9) | -49.0 (-52.8) dBc |
+| six paths, bench load | gates held by 1 ohm (gate ripple 84 to 5 mV peak to peak) | -50.8 (-59.1) dBc |
+| six paths | drains driven with only the recorded common-mode ripple | -54.1 (-60.4) dBc |
+| six paths | drains driven with the recorded differential swing only | -60.6 (-65.5) dBc |
+| six paths | drains driven with the whole IP's drain voltages | -48.4 (-51.5) dBc |
+| six paths, 50 MHz | bench load; drains at the supply | -47.7 (-51.5); -69.1 dBc |
+| six paths, ss_cold | bench load; drains at the supply | -42.9 (-48.7); -67.5 dBc |
+| six paths, 1 pF more on each gate node | bench load | -48.9 (-56.9) dBc |
+| six paths, switch above the transconductor | bench load, schematic copy of the core | -49.2 (-56.6) dBc |
+
+So neither the LO generator nor the duty sets it (ideal pulses into the real pre-drivers
+reproduce it), nor each device's own switching (gate kickback, turn-on instant, source node:
+-69 to -77.5 dBc with the drains at the supply), nor the gate-node ripple (gates held by 1 ohm:
+-50.8 dBc), nor the step limit (11 ps gave the same). Of the drain action, about two thirds of
+the common-mode part couples through Cgd onto every gate node (0.13 to 0.145 of the drain
+ripple, in phase), and the product of common mode and differential swing acts on the devices
+directly and is the largest part. The devices' DC output conductance, from a 40 mV drain step,
+predicts only -63 dBc for all drain effects together, so the drain action is not quasi-static.
+These runs took about 110 CPU minutes.
+
+The model carries no drain term: its devices see a fixed drain voltage, so it leaves this
+product out (see Model against transistors). A drain term would need the common-mode
+impedance at the drains, the drain-to-gate coupling, and a device response to drain voltage
+that is not yet characterised.
+
+The product can be lowered in the circuit, at a cost:
+
+- Terminating the output's common mode off chip (load midpoint or balun centre tap to AC
+  ground) gave 8 dB at tt and 10.4 dB at ss_cold, at no cost on chip; the specification's
+  bench load leaves the common mode open, so this is an application note, not a fix.
+- A common-mode damper on chip, 2 x 250 ohm of rppd from the drains to a node with about 20 pF
+  to VSS (about 2000 um2 of MOS capacitor), gave 3.6 dB at tt and 4.1 dB at ss_cold, for 1.4 dB
+  of wanted level and no DC power (what-if with an ideal resistor and capacitor). It would be a
+  new block and needs its own review; it is later work.
+- Gate-node capacitance, a lower gate-node impedance, the LO duty and a switch above the
+  transconductor did not help.
+

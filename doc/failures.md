@@ -284,3 +284,23 @@ simulations at tt unless stated.
   128 ps at ss_hot); the cross-coupled pairs align the crossing of the two chains but each
   single-ended output keeps its own pull-up and pull-down.
 - Fix: none in the product (`doc/attempts/lo_duty-3.md`).
+
+## 50 MHz record not settled at 50 ns on the extracted core
+- Symptom: `make settling` on the extracted core at tt gave two consecutive 50 MHz periods
+  that differ by -57.2 dBc against the -60 dBc criterion (500 MHz: -65.0 dBc). The whole
+  difference sits in bins 0 to 5 (DC to 7.8 MHz); the worst product agreed to 0.001 dB.
+- Cause: the chokes' differential start error, 7.4 mV averaged over the first LO period at
+  50 ns, decays with a 22 ns time constant, and at 50 MHz the operating point's start state
+  (paths 0 and 1 on) is left within the first 20 ns cycle, so the error is larger than at
+  500 MHz.
+- Fix: the 50 MHz benches (spec50, settle50, stress50) record from 70 ns: -65.2 dBc
+  (`make settling`, extracted core, tt, 2026-12-20).
+
+## The model's image hides behind the baseband leak
+- Symptom: a model test that planted one path's gain error expected the image to be the
+  worst product at 500 MHz, and the spur finder picked bin fBB instead.
+- Cause: a path's gain error also lets the baseband through at fBB, weighted by the pulse's
+  mean (1/3) against its fundamental (0.276). The choke still passes 15.6 MHz, so this leak
+  lies about 0.6 dB above the image at 500 MHz; at 50 MHz it is about 13 dB below.
+- Fix: none needed in the circuit; the test checks both levels against their hand values,
+  and the mismatch run's worst bin may be fBB.
