@@ -42,12 +42,13 @@ with estimated wire loads only.
 | function_tt: the whole circuit at tt | >= -4 dBm | +1.28 | | | | extracted | spec500 |
 | bias_startup: settling after supply ramp and EN | <= 2 us | 0.95 | 1.18 | 0.97 | 1.00 | schematic | bias |
 | bias_stability: overshoot of the loop's control node | <= 10 % | 1.76 | 0.89 | 1.60 | 1.62 | schematic | bias |
-| model_agreement | <= 2 dB | not built | | | | | mc |
+| model_agreement: the model's image against the transistors', 8 samples, worst | <= 2 dB | 1.84 (samples 0.21 to 1.84) | | | | model on the extracted core's mismatch run | mc |
 | logic_bench, logic_reset, flow_* | | not built | | | | | |
 | spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | +27.3 | +41.1 | +40.9 | -48.2 | extracted | spec1g |
 | lo_margin (project, pending): cycles with a 3.9 GHz clock | <= 10 | 3 | 999 | 999 | 3 | schematic | lostart39 |
 | ring_recovery (project): forced states and late clock, worst | <= 10 | 5 | 6 | 6 | 5 | schematic | ringrec |
 | combiner_image (project): combiner image sequence | <= -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
+| combiner_model_image (project): the model's image fed the combiner's node gains | <= -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
 | core_skew (project, pu_core): LO arrival spread at the switch gates | <= 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
 
 Other figures of the same run at tt, 500 MHz: image -62.9 dBc, LO feedthrough -86.4 dBc, drain
@@ -64,9 +65,11 @@ samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's i
 (design notes, Bias generator) cost about 2.5 dB of that mismatch figure and 0.9 mW at tt, and
 keeps the bias loop's gain at 18 dB or more at the crossed corners.
 
-The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc). It is
-third order in the baseband drive, and the LO duty and the drain swing hardly move it (design
-notes). The LO generator holds its pattern with a 3 GHz clock
+The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc). The
+six paths' even-order common-mode current ripples the drains' common mode, which the 100 ohm
+load leaves open, and that ripple with the differential swing acts back on the conducting
+devices. The multipath model carries no drain term and leaves this product out; terminating
+the output's common mode would lower it by 8 to 10 dB (design notes, What sets 3fLO+3fBB). The LO generator holds its pattern with a 3 GHz clock
 at every corner, but with a 3.9 GHz clock (the 30 % margin of the plan) only at tt and ff_cold:
 its limit at ss_hot is 3.1 to 3.2 GHz, and three attempts at a faster structure are recorded
 in `doc/attempts/`. For the same reason the stretch row at 1 GHz (a 6 GHz clock) is met only at
@@ -93,15 +96,19 @@ list.
 
 ```
 make spectrum     # the 500 MHz spectrum at typical, plot in doc/spectrum500_tt.png
-make test         # the Python tests (spur finder, LO pattern, mismatch command, loop gain, finger merge)
+make test         # the Python tests (model, spur finder, window fit, LO pattern, bench measurements, finger merge)
 ```
 
-Both make a virtual environment with the pinned packages of `requirements.txt` first; `make
+Both make a virtual environment with the pinned packages of `requirements.txt` first (the model
+and the measurements need numpy alone, so scipy, which the specification names for the model,
+is not installed); `make
 spectrum` also draws the path array and extracts it. Other targets: `make signoff` (the whole
 sign-off run), `make gds` and `make extracted` (the drawn array and its merged extraction),
 `make layout-png`, `make slice` (the level chain of one slice), `make settling` (two consecutive
 periods at 500 and 50 MHz), `make loop` (bias loop gain and phase margin at every corner),
-`make stress` (peak device voltages in the path array), `make crossed` (block benches at the
+`make stress` (peak device voltages in the path array), `make products` (the model against
+the transistors product by product), `make sweep` (the model over fLO and fBB with transistor
+points), `make noise` (the `.noise` estimate), `make crossed` (block benches at the
 crossed corners). `.ci/run` builds, runs `signoff run`
 on every configuration in `signoff/` and runs the tests.
 
@@ -112,8 +119,8 @@ on every configuration in `signoff/` and runs the tests.
 | `spice/` | one block a file: bb_combiner, bias_gen, lo_gen, lo_drv, pu_core, and the top pohx6 |
 | `layout/` | the klayout.db script of the path array and its picture script |
 | `benches/` | ngspice decks: spectrum (spec500, spec50, spec1g), lostart, lostart39, ringrec, bias, combiner, core_skew, slice, settling, stress; configurations of the make-only benches |
-| `model/` | the multipath model |
-| `measure/` | bench measurements: the FFT spur finder, the LO pattern counter, the mismatch command bench, the bias loop-gain bench, the spectrum plot |
+| `model/` | the multipath model (numpy only) |
+| `measure/` | bench measurements and the model's command benches: the FFT spur finder, the LO pattern counter, the mismatch bench with its window fit, the slice series, the switching series, the model and combiner-model benches, the product table and the sweep, the bias loop-gain bench, the spectrum plot |
 | `tools/` | the finger merge of the extracted path array, the CI minutes table |
 | `signoff/` | the configurations (pohx6, pu_core), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults (`tests/faults/`), project test inputs (`tests/cases/`) |

@@ -74,11 +74,11 @@ extracted core in the spectrum benches):
 3fLO+3fBB is the worst product at tt, ss_cold and ff_cold, and the duty does not set it. At
 ss_cold, spec500 runs with the buffer's first PMOS at 1.95 and 1.6 um (duty 33.4 and 34.2 %)
 gave -44.1 and -44.9 dBc against -43.7 dBc (`signoff sim`, extracted core, 2026-12-20), and the
-product is as high at 50 MHz, where a few picoseconds of duty error weigh ten times less. Nor
-does the drain swing set it: with the bench's load at 50 ohm instead of 100 ohm it was -42.8
-dBc. It is third order in the baseband drive, falling to -55.7 dBc when the drive is halved
-(both development runs of spec500 at ss_cold, extracted core, 2026-12-20). Its mechanism on the
-input side is not found yet.
+product is as high at 50 MHz, where a few picoseconds of duty error weigh ten times less. With
+the bench's load at 50 ohm instead of 100 ohm, which halves the differential swing but leaves
+the common mode open, it was -42.8 dBc. It is third order in the baseband drive, falling to -55.7 dBc when the drive is halved
+(both development runs of spec500 at ss_cold, extracted core, 2026-12-20). It comes from the
+drains' open common mode (section What sets 3fLO+3fBB).
 
 The pre-driver's edges now span 23 to 46 ps over the corners (39 and 56 ps at tt and ss_hot
 before the resize); with the same sizes their spread follows the transistors' speed, which a
@@ -387,7 +387,10 @@ reproduce it), nor each device's own switching (gate kickback, turn-on instant, 
 -50.8 dBc), nor the step limit (11 ps gave the same). Of the drain action, about two thirds of
 the common-mode part couples through Cgd onto every gate node (0.13 to 0.145 of the drain
 ripple, in phase), and the product of common mode and differential swing acts on the devices
-directly and is the largest part. The devices' DC output conductance, from a 40 mV drain step,
+directly and is the largest part at tt. That share is not settled at ss_cold: there a 50 ohm
+bench load, which halves the differential swing, left the product at -42.8 dBc against -43.7,
+where a dominant cross term would have lowered it, so at ss_cold the common-mode ripple alone
+may carry most of it (not run). The devices' DC output conductance, from a 40 mV drain step,
 predicts only -63 dBc for all drain effects together, so the drain action is not quasi-static.
 These runs took about 110 CPU minutes.
 
@@ -408,3 +411,93 @@ The product can be lowered in the circuit, at a cost:
 - Gate-node capacitance, a lower gate-node impedance, the LO duty and a switch above the
   transconductor did not help.
 
+## Model against transistors
+
+`make products` (2026-12-20, tt) runs the model bench with the switching bench at both fLO
+and the spec500 and spec50 transients, and reads every product from the records with the same
+code. The model columns are the model fed its tt parameters, with the ideal pulse and with the
+switching bench's series; the transistor columns are the whole IP with the extracted core
+(spec50 recorded from 70 ns). Levels in dBc, the wanted tone in dBm:
+
+| Product | 500 MHz model, pulse | 500 MHz model, switching bench | 500 MHz transistors | 50 MHz model, pulse | 50 MHz model, switching bench | 50 MHz transistors |
+|---|---|---|---|---|---|---|
+| wanted fLO+fBB (dBm) | 2.4 | 1.5 | 1.3 | 2.3 | 2.0 | 1.7 |
+| image fLO-fBB | below -200 | below -200 | -62.9 | below -200 | below -200 | -73.4 |
+| LO feedthrough fLO | below -200 | below -200 | -86.4 | below -200 | below -200 | -82.2 |
+| 3fLO+3fBB | -93.9 | -75.2 | -50.2 | -113.8 | -69.8 | -48.0 |
+| 3fLO-3fBB | -93.9 | -75.2 | -53.6 | -113.8 | -69.8 | -51.5 |
+| fLO-5fBB | -89.3 | -84.2 | -86.9 | -89.3 | -89.2 | -77.7 |
+| fLO+7fBB | -132.5 | below -200 | -102.7 | -132.5 | below -200 | -83.2 |
+| 5fLO-fBB (outside the band) | -14.3 | -13.6 | -14.3 | -13.9 | -14.0 | -14.2 |
+| worst 2fLO+m fBB, m from -8 to 8 | below -200 | below -200 | -65.8 | below -200 | below -200 | -84.0 |
+| worst in band (dBc) | -89.3 | -75.2 | -50.2 | -89.3 | -69.8 | -48.0 |
+
+The model with the switching bench's series holds the wanted tone to 0.2 and 0.3 dB, because
+that series carries the gate kickback; the ideal pulse is 1.1 and 0.6 dB high. 5fLO-fBB, which
+nothing cancels, agrees within 0.7 dB, and fLO-5fBB within 2.7 dB at 500 MHz. Where the model
+misses by more than 3 dB:
+
+- 3fLO +- 3fBB: 25 and 22 dB low with the switching series, 44 and 66 dB with the pulse. This
+  is the drain term that the model leaves out (What sets 3fLO+3fBB).
+- Image, LO feedthrough and the 2fLO products: the nominal model has six identical paths and
+  two identical sides, so it gives none. In the transistors they come from the combiner's
+  node errors (the model fed those gives -65.5 dBc of image, `combmodel`), the LO skews (1.1 ps
+  at tt) and the two sides' unequal wiring (133.2 and 135.4 fF on OUTP and OUTN); in the
+  agreement run the fit feeds them in.
+- fLO-5fBB and fLO+7fBB at 50 MHz (-77.7 and -83.2 dBc against -89 and below): not traced. They
+  lie 30 dB or more below the worst product. The switching series stops at fifth order, so
+  that model has no seventh-order term at all.
+
+## Long records
+
+`make sweep` (2026-12-20, tt) runs the model with the pulse over fLO from 50 MHz to 1 GHz and
+fBB of 1, 5, 10, 20 and 50 MHz and fLO/32, leaving out fBB at or above fLO/2, where the image
+meets the baseband's own products; beside it two transistor points that CI does not run
+(spec200, and spec500_bb50 at fBB = 50 MHz, extracted core). Per fLO, the model's range over
+fBB:
+
+| fLO (MHz) | fBB (MHz) | Wanted, model (dBm) | Worst product, model (dBc) | Which |
+|---|---|---|---|---|
+| 50 | 1, 1.5625, 5, 10, 20 | 2.25 to 2.29 | -113.7 to -89.3 | fLO - 5fBB at fBB 1 MHz |
+| 100 | 1, 3.125, 5, 10, 20 | 2.35 to 2.36 | -107.8 to -89.3 | fLO - 5fBB at fBB 1 MHz |
+| 200 | 1, 5, 6.25, 10, 20, 50 | 2.39 | -89.3 | fLO - 5fBB |
+| 300 | 1, 5, 9.375, 10, 20, 50 | 2.40 | -89.3 | fLO - 5fBB |
+| 500 | 1, 5, 10, 15.625, 20, 50 | 2.41 | -89.3 | fLO - 5fBB |
+| 700 | 1, 5, 10, 20, 21.875, 50 | 2.41 | -89.3 | fLO - 5fBB |
+| 1000 | 1, 5, 10, 20, 31.25, 50 | 2.41 | -88.1 | 3fLO - 3fBB |
+
+| fLO (MHz) | fBB (MHz) | Wanted, model (dBm) | Wanted, transistors (dBm) | Worst, model (dBc) | Worst, transistors (dBc) | Transistors' worst product |
+|---|---|---|---|---|---|---|
+| 200 | 6.25 | 2.39 | 1.42 | -89.3 | -50.1 | 3fLO + 3fBB |
+| 500 | 50 | 2.41 | 1.03 | -89.3 | -50.7 | 3fLO + 3fBB |
+
+The sweep fails as a prediction of the worst product: without the drain term the model's worst
+product is about 39 dB below the transistors' at both points, where 3fLO+3fBB sets it at
+-50.1 and -50.7 dBc. The wanted tone is 1.0 to 1.4 dB high, the kickback that the pulse leaves
+out. At fBB = 50 MHz and fLO = 500 MHz the transistors' image rises to -55.4 dBc (-62.9 dBc at
+fLO/32), the combiner's phase error growing with frequency. What the model does show is the
+cancellation: no product that six equal paths cancel appears anywhere in the sweep, and the
+baseband's own fifth-order product sets its level at every fLO below 1 GHz.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise is an estimate from `.noise` at an operating point with path 0's switches on, into the
+bench's load at 500 MHz (`make noise`, ngspice's own solver because KLU breaks `.noise`,
+2026-12-20, extracted core). Two paths conduct at every instant, each for a third of the time,
+so the white output density in operation is taken as twice that of one path. The gate node's
+density at 10 MHz is the baseband side's noise, which the paths convert to the output with the
+wanted tone's gain.
+
+| Corner | Gate DC | Path current a side | Output density at 500 MHz, one path | Estimate, two paths | Gate node at 10 MHz |
+|---|---|---|---|---|---|
+| tt | 0.669 V | 6.07 mA | 9.69 nV/rtHz | -147.3 dBm/Hz | 12.1 nV/rtHz |
+| ss_hot | 0.719 V | 5.60 mA | 8.12 nV/rtHz | -148.8 dBm/Hz | 12.5 nV/rtHz |
+| ss_cold | 0.663 V | 3.61 mA | 7.08 nV/rtHz | -150.0 dBm/Hz | 11.5 nV/rtHz |
+| ff_cold | 0.623 V | 6.25 mA | 10.1 nV/rtHz | -146.9 dBm/Hz | 10.8 nV/rtHz |
+
+Against the wanted tone at tt (+1.28 dBm, spec500) the output floor is about -148.6 dBc/Hz.
+The gate node's 12.1 nV/rtHz against the 0.13 V peak swing (92 mV rms) is -137.6 dBc/Hz for
+one node; the baseband side therefore sets the floor near the carrier, at about -138 dBc/Hz
+or a few dB better where the six nodes' noise is uncorrelated. Both are estimates: the
+switching's folding of noise from the LO harmonics is not in them.
