@@ -304,3 +304,25 @@ simulations at tt unless stated.
   lies about 0.6 dB above the image at 500 MHz; at 50 MHz it is about 13 dB below.
 - Fix: none needed in the circuit; the test checks both levels against their hand values,
   and the mismatch run's worst bin may be fBB.
+
+## One widened slice does not come back as 5/6 of its change
+- Symptom: with slice 0's MA widened by 2 % (a third of path 0's side-P device) in a
+  development copy of the extracted core, the mismatch fit returned 0.133 % on path 0 and
+  moved paths 1 and 5 with the same sign, where the minimum-norm split of a lone device change
+  gives 5/6 of it and 1/6 alternating.
+- Cause: the plant is not a lone device change. The wider device's own larger kickback ate
+  half of its current change (0.29 % against 0.58 %), and through the shared gate node it
+  moved device B of path 3 by 0.14 % and the neighbours by 0.04 to 0.1 %. Zero-volt ammeters in
+  the 36 drains showed it.
+- Fix: the fit is checked against the ammeters' own pair sums (it matches them to 0.006 % of a
+  device phasor) and, for the exact split, on synthetic records; the agreement row is the test
+  on transistors.
+
+## Model fed a measured switching series still misses 3fLO+3fBB by 25 dB
+- Symptom: with each device's own switching measured on transistors (kickback, turn-on
+  instant, source node, as a power series in the gate voltage at each LO harmonic), the model
+  gave -75.6 dBc at tt against -50.2 dBc in spec500.
+- Cause: the product comes from the drains' open common mode, which the switching bench holds
+  at the supply and the model does not carry.
+- Fix: none in the model yet; it is written down as left out, with the runs that found the
+  mechanism (design notes, What sets 3fLO+3fBB).
