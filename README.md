@@ -35,7 +35,7 @@ with estimated wire loads only.
 |---|---|---|---|---|---|---|---|
 | wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.28 | -0.90 | -0.54 | +2.69 | extracted | spec500 |
 | spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -50.2 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
-| spur_50m: the same at fLO 50 MHz | <= -35 dBc | -47.9 | -54.4 | -41.9 | -45.0 | extracted | spec50 |
+| spur_50m: the same at fLO 50 MHz | <= -35 dBc | -48.0 | -54.6 | -42.0 | -45.0 | extracted | spec50 |
 | spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -40.6 (samples -46.7 to -40.6) | | | | extracted core | mc |
 | power: supply power, fLO 500 MHz | <= 40 mW (tt) | 38.3 | 30.7 | 22.9 | 44.9 | extracted | spec500 |
 | lo_startup: cycles, RST released at 0.1, 0.5, 0.9 of a clock | <= 10 | 3 | 6 | 6 | 3 | schematic | lostart |
@@ -48,6 +48,7 @@ with estimated wire loads only.
 | lo_margin (project, pending): cycles with a 3.9 GHz clock | <= 10 | 3 | 999 | 999 | 3 | schematic | lostart39 |
 | ring_recovery (project): forced states and late clock, worst | <= 10 | 5 | 6 | 6 | 5 | schematic | ringrec |
 | combiner_image (project): combiner image sequence | <= -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
+| model_wanted_500m (project): the model's wanted tone, switching bench's series | >= -4 dBm | +1.54 | -0.09 | -0.09 | +2.91 | model on transistor figures | model |
 | combiner_model_image (project): the model's image fed the combiner's node gains | <= -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
 | core_skew (project, pu_core): LO arrival spread at the switch gates | <= 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
 
