@@ -294,7 +294,11 @@ Three command benches run the model in the sign-off. `model` prints its spectrum
 500 and 50 MHz at every corner, with the pulse and, at 500 MHz, with the switching series.
 `combmodel` feeds it the combiner bench's six node gains with nominal paths, so the planted
 combiner fault moves the model's image (only this bench takes node gains, F4). `mc` feeds it
-each mismatch sample's fitted devices and skews. The slice series at tt gives 30.5 mS and
+each mismatch sample's fitted devices and skews. The project row `model_wanted_500m` holds the
+model's wanted tone (switching series, 500 MHz) to the specification's -4 dBm at every corner,
+so the model bench runs in the sign-off: +1.54, -0.09, -0.09 and +2.91 dBm at tt, ss_hot,
+ss_cold and ff_cold, against +1.28, -0.90, -0.54 and +2.69 dBm from spec500 (`signoff sim`,
+2026-12-20). The slice series at tt gives 30.5 mS and
 6.07 mA for a path device at a 0.669 V gate DC and 537 ohm on each side, with a fit residual
 of 4 nA (`signoff sim`, 2026-12-20, extracted core).
 
