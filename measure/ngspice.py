@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -45,3 +47,29 @@ def numeric_rows(lines, path, error, first_number=1):
             yield number, [float(field) for field in fields]
         except ValueError:
             raise error(f"{path} line {number} is not numbers: {line.strip()[:60]!r}") from None
+
+
+def read_table(path, required, error):
+    """An ngspice wrdata table with its vector names on the first line, as {lower-case name: column}.
+
+    A missing file, a missing column, a short or garbled row, or a sample that is not finite raises error."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as exception:
+        raise error(f"cannot read {path}: {exception.strerror}") from None
+    if len(lines) < 3:
+        raise error(f"{path} holds fewer than two rows of data")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in required if name.lower() not in names]
+    if missing:
+        raise error(f"{path} has no column {', '.join(missing)} among its columns {names}")
+    rows = []
+    for number, values in numeric_rows(lines[1:], path, error, first_number=2):
+        if len(values) != len(names):
+            raise error(f"{path} line {number} has {len(values)} fields, not {len(names)}")
+        rows.append(values)
+    data = np.array(rows)
+    if not np.isfinite(data).all():
+        raise error(f"{path} holds a sample that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}

@@ -46,25 +46,7 @@ class Switching(NamedTuple):
 
 def read_record(path):
     """Columns of one wrdata record of the bench, by name."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SwitchingError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise SwitchingError(f"{path} is empty")
-    names = lines[0].split()
-    if names != list(COLUMNS):
-        raise SwitchingError(f"{path} has columns {names}, not {list(COLUMNS)}")
-    rows = []
-    for number, values in ngspice.numeric_rows(lines[1:], path, SwitchingError, first_number=2):
-        if len(values) != len(COLUMNS):
-            raise SwitchingError(f"{path} line {number} has {len(values)} columns, not {len(COLUMNS)}")
-        rows.append(values)
-    data = np.array(rows)
-    if data.size == 0 or not np.isfinite(data).all():
-        raise SwitchingError(f"{path} holds no samples or a sample that is not finite")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return ngspice.read_table(path, COLUMNS, SwitchingError)
 
 
 def falling_crossing(time, voltage, level, start):

@@ -1,17 +1,14 @@
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from model.multipath import Device
+from measure import ngspice
+from model.multipath import Device, Load
 
 PATHS = 6
 NODE_STEP_RAD = np.pi / 3
 LO_PER_BASEBAND = 32
-LOAD_OHM = 100.0
-PAD_F = 150e-15
-CHOKE_H = 1e-6
-CHOKE_Q = 20.0
+BENCH_LOAD = Load()
 WINDOW_SHARE = 0.5  # middle half of each 1/6-period window
 BASEBAND_HARMONICS = 4
 OFFSET_LIMIT_V = 0.1
@@ -70,30 +67,7 @@ class Fit(NamedTuple):
 
 def read_record(path):
     """The mc bench's wrdata table (vector names on the first line) as a Record."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}") from None
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path} holds fewer than two rows of data")
-
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise FitError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise FitError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path} line {number} is not numbers: {line.strip()[:60]!r}") from None
-    data = np.array(rows)
-    column = {name: data[:, index] for index, name in enumerate(names)}
+    column = ngspice.read_table(path, COLUMNS, FitError)
     return checked_record(Record(
         time=column["time"], vdd=column["v(vdd)"], outp=column["v(outp)"], outn=column["v(outn)"],
         choke_p=column["lchp#branch"], choke_n=column["lchn#branch"],
@@ -135,12 +109,12 @@ def interval_mean(time, value, start, stop):
 
 def pin_current_means(record, lo_period_s, start, stop):
     """Mean current drawn by the IP's OUTP and OUTN pins over each interval, rebuilt from the bench's elements."""
-    parallel_ohm = CHOKE_Q * 2 * np.pi / lo_period_s * CHOKE_H
-    load = interval_mean(record.time, (record.outp - record.outn) / LOAD_OHM, start, stop)
+    parallel_ohm = BENCH_LOAD.q * 2 * np.pi / lo_period_s * BENCH_LOAD.choke_h
+    load = interval_mean(record.time, (record.outp - record.outn) / BENCH_LOAD.load_ohm, start, stop)
     means = []
     for choke, drain in ((record.choke_p, record.outp), (record.choke_n, record.outn)):
         supplied = interval_mean(record.time, choke + (record.vdd - drain) / parallel_ohm, start, stop)
-        pad = PAD_F * (np.interp(stop, record.time, drain) - np.interp(start, record.time, drain)) / (stop - start)
+        pad = BENCH_LOAD.pad_f * (np.interp(stop, record.time, drain) - np.interp(start, record.time, drain)) / (stop - start)
         means.append(supplied - pad)
     return means[0] - load, means[1] + load
 
