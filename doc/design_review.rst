@@ -78,7 +78,7 @@ gave. Figures are schematic simulations unless the line says otherwise; the run 
      - medium
      - Spectrum benches start in their running state and record one period; faults aim at short benches; the LO benches, which only count cycles or read edges, run with step limits of 5 ps (lostart) and 20 ps (lostart39, ringrec) instead of 2 ps, and every bench uses the KLU solver
      - doc/ci-minutes.md, measured on the whole run
-     - 267 CPU minutes and 44 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of 8e3edab (2026-12-20), faults included, 78 % over the 150 CPU-minute budget; 224 CPU minutes and 36 minutes for 9cfb96c, which lacked the model bench (about 9 CPU minutes at four corners), so the rest is this machine's spread between runs. 212 CPU minutes and 31 minutes on 8 cores for ec4bdf7, 41 % over. The same benches took 131 CPU minutes (20 on 8 cores) for 3b682a7 and 153 (22) for 9663a9e, and this machine's thread ran lostart39 at tt in 0.84 minutes against 0.40 in the run of 3b682a7, so the figure follows the machine more than the benches. The step limits cut the LO benches from 78 to 30 CPU minutes with the same cycle counts (run of 9663a9e); the spectrum benches and the mismatch run, 118 CPU minutes in that run, are set by their 50 ns settling start and one baseband period each (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; open, listed (ci_cpu_minutes)
+     - 246 CPU minutes and 41 minutes on 8 cores for the whole ``.ci/run`` on a clean clone of a216fb1 (2026-12-20), faults included, 64 % over the 150 CPU-minute budget; 267 CPU minutes and 44 minutes for 8e3edab with the same benches; 224 CPU minutes and 36 minutes for 9cfb96c, which lacked the model bench (about 9 CPU minutes at four corners), so the rest is this machine's spread between runs. 212 CPU minutes and 31 minutes on 8 cores for ec4bdf7, 41 % over. The same benches took 131 CPU minutes (20 on 8 cores) for 3b682a7 and 153 (22) for 9663a9e, and this machine's thread ran lostart39 at tt in 0.84 minutes against 0.40 in the run of 3b682a7, so the figure follows the machine more than the benches. The step limits cut the LO benches from 78 to 30 CPU minutes with the same cycle counts (run of 9663a9e); the spectrum benches and the mismatch run, 118 CPU minutes in that run, are set by their 50 ns settling start and one baseband period each (KLU gave the same figures and about 5 % less time for spec500 at tt in a side-by-side run). A 40 ns start settled to -60.2 dBc (settle500, schematic core, tt) against the -60 dBc criterion, too close to take. 200 CPU minutes for 98fac9a; 67 CPU minutes and 9.6 minutes on 8 cores for the first cut on a machine whose threads run about 4.5 times faster; open, listed (ci_cpu_minutes)
 
    * - R10
      - Freezing the dynamic ring for a static mismatch bench reads wrong states
@@ -191,7 +191,7 @@ name their run; "sign-off run" is `signoff run` on a clean clone, 2026-12-20.
      - high
      - None yet: held against the 1.65 V to which the kit's process specification states the device; a reference holding gm rather than current would cut the current at ff_cold
      - ``make stress`` at every corner and both fLO
-     - transconductor VDS 1.754 V at ff_cold and 50 MHz (1.774 V before the injection floor), 1.637 V at ff_cold and 500 MHz, extracted core (``signoff sim``, 2026-12-20); every other figure under 1.65 V; open, listed (device_stress)
+     - transconductor VDS 1.748 V at ff_cold and 50 MHz with the 70 ns start (1.754 V from 50 ns, 1.774 V before the injection floor), 1.637 V at ff_cold and 500 MHz, extracted core (``signoff sim``, 2026-12-20); every other figure under 1.65 V; open, listed (device_stress)
 
    * - N7
      - The blocks were run only at the four locked corners, not at the crossings of process, supply, temperature and passives

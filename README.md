@@ -26,7 +26,7 @@ circuit serves many bands with no filter and no trim.
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/pohx6.toml` and
-`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of 8e3edab, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 267 CPU minutes, 44 minutes on 8 cores, `doc/ci-minutes.md`),
+`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of a216fb1, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 246 CPU minutes, 41 minutes on 8 cores, `doc/ci-minutes.md`; the same figures as the run of 8e3edab),
 fBB = fLO/32, one baseband period. Source: "extracted" rows simulate the drawn path array's
 C-only extraction with the other blocks as schematics; "schematic" rows simulate transistors
 with estimated wire loads only.

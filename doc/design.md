@@ -174,12 +174,14 @@ against 2.09 mA a slice device):
 | 50 MHz, ff_cold | 1.778 V | 1.296 V | 0.932 V | 0.766 V | 1.372 V | 1.37 V |
 | 50 MHz, ff_cold, final | 1.774 V | 1.301 V | 0.825 V | 0.674 V | 1.358 V | 1.37 V |
 | 50 MHz, ff_cold, injection floor (80/2 um sinks) | 1.754 V | 1.279 V | 0.801 V | 0.665 V | 1.358 V | 1.36 V |
+| 50 MHz, ff_cold, present design, recorded from 70 ns | 1.748 V | 1.273 V | 0.791 V | 0.663 V | 1.358 V | 1.36 V |
 
 The SG13G2 Process Specification (section 1, General Information) gives the thin-oxide MOS a
 1.2 V nominal supply; its tables in sections 2.1 (NMOS) and 2.2 (PMOS) are stated for VGS up
 to 1.65 V at 125 C, and the drain breakdown BVDSS of the 0.13 um NMOS is at least 2.0 V. It
 states no separate operating limit for VDS, so we hold every voltage to 1.65 V. The
-transconductors' VDS at ff_cold and fLO 50 MHz, 1.754 V in the present design, lies above
+transconductors' VDS at ff_cold and fLO 50 MHz, 1.748 V in the present design (`make stress` at
+ff_cold with the 70 ns start of the 50 MHz benches, extracted core, 2026-12-20), lies above
 1.65 V (below BVDSS); at 500 MHz, ff_cold it is 1.637 V, 13 mV inside. Every other figure is
 inside. The excess is listed
 in `signoff/pending` (device_stress). A reference that held gm rather than current constant would
