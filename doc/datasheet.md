@@ -1,0 +1,211 @@
+# pohx6 datasheet
+
+pohx6 is a filterless six-path polyphase power upconverter on IHP SG13G2, built from sg13_lv MOS
+and rppd only. It takes differential I/Q baseband up to 50 MHz and a clock at 6 fLO, and its
+open-drain output pair delivers about +1.3 dBm at fLO + fBB into 100 ohm differential at a
+500 MHz LO and tt (Performance). Six equal paths at 60 degree steps, driven by a 1/3-duty LO and
+a balanced baseband, cancel every LO-harmonic product below 5fLO - fBB, so the output needs no
+band filter. There is no trim or calibration. The path array with its final LO inverters is
+drawn as a common-centroid array of 18 slices, 120.0 x 65.4 um. The combiner, bias generator,
+LO generator and LO pre-drivers are schematics.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | Supply of every block. The output chokes return to it off chip. |
+| VSS | supply | 0 V | Ground. |
+| BBIP, BBIN | input | 0.6 V common mode, 0.2 V peak a leg | In-phase baseband, differential, up to 50 MHz. |
+| BBQP, BBQN | input | 0.6 V common mode, 0.2 V peak a leg | Quadrature baseband, differential. Q = A sin(wBB t) against I = A cos(wBB t) gives the tone at fLO + fBB. |
+| CLKP, CLKN | input | CMOS, 0 V to VDD | Complementary clock at 6 fLO, 30 ps edges. |
+| RST | input | CMOS | Reset, active high, asynchronous to the clock and synchronised inside. On release the LO ring is preset to its 110000 state. |
+| EN | input | CMOS | Enable, active high. When EN falls, the gate bias ramps down first and the LO drivers stop after it. When EN rises, both start. |
+| OUTP, OUTN | output | open drain, swings above VDD | Differential RF output. Each drain is fed from VDD by an external choke, with 100 ohm between the two. |
+
+Note that the sign-off run below simulates a netlist in which EN drives the bias enable and the
+LO generator's enable directly. The controller that sequences EN off (`pohx6_ctrl`) is not in
+that run, and its own figures are pending.
+
+## Operating conditions
+
+These are the specification's conditions with the readings that the design takes where it
+leaves a value open.
+
+| Parameter | Condition |
+|---|---|
+| Supply | 1.08 to 1.32 V, 1.20 V typical |
+| Temperature | -40 to 85 C |
+| LO frequency | 50 and 500 MHz (binding), 1 GHz (stretch) |
+| Baseband source | each of the four legs through 200 ohm, 0.4 V peak differential open-circuit (0.2 V peak a leg) on 0.6 V |
+| Clock source | CLKP and CLKN complementary, 0 V to VDD, 30 ps 10 to 90 % edges, each through 50 ohm |
+| RST, EN source | CMOS levels, 100 ps edges, through 1 kohm |
+| Output load | a 1 uH choke with 0.5 ohm from each drain to VDD, in parallel with 20 x 2 pi fLO x 1 uH (Q = 20 at the carrier), 100 ohm between OUTP and OUTN and 150 fF on each output |
+| Measurement | fBB = fLO/32, one baseband period after settling, unwanted products in every bin from DC to 4.5 fLO except the wanted one |
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+
+## Performance
+
+Unless a row says otherwise, the figures come from the sign-off run `.ci/run` on a clean clone
+of a216fb1 (2026-12-21), that is `signoff run signoff/pohx6.toml` (SIGNOFF OPEN) and
+`signoff run signoff/pu_core.toml` (SIGNOFF PASS). Sources:
+
+- extracted: the drawn path array's C-only extraction, with the other blocks as schematics.
+- schematic: transistors with estimated wire loads only.
+- model: the multipath model, fed parameters from block benches of the same corner.
+
+The sign-off tool reports these rows as "met on the schematic" because the configuration's top
+is not drawn. The path array inside it is the extraction.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Wanted tone at fLO + fBB, fLO 500 MHz (wanted_500m) | at least -4 dBm | +1.28 | -0.90 | -0.54 | +2.69 | extracted | spec500 |
+| Worst product DC to 4.5 fLO, fLO 500 MHz (spur_500m) | at most -35 dBc | -50.2 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
+| Worst product DC to 4.5 fLO, fLO 50 MHz (spur_50m) | at most -35 dBc | -48.0 | -54.6 | -42.0 | -45.0 | extracted | spec50 |
+| Worst product over 8 fixed-seed mismatch samples (spur_mismatch) | at most -30 dBc | -40.6 (samples -46.7 to -40.6) | | | | extracted | mc |
+| Supply power, fLO 500 MHz (power) | at most 40 mW at tt | 38.3 | 30.7 | 22.9 | 44.9 | extracted | spec500 |
+| LO start-up, RST released at 0.1, 0.5 and 0.9 of a clock (lo_startup) | at most 10 cycles | 3 | 6 | 6 | 3 | schematic | lostart |
+| Model's image against the transistors', worst of 8 samples (model_agreement) | at most 2 dB | 1.85 (samples 0.21 to 1.85) | | | | model on the extracted mismatch run | mc |
+| Whole circuit at tt (function_tt) | at least -4 dBm | +1.28 | | | | extracted | spec500 |
+| Bias settling after supply ramp and EN (bias_startup) | at most 2 us | 0.95 | 1.18 | 0.97 | 1.00 | schematic | bias |
+| Bias loop overshoot (bias_stability) | at most 10 % | 1.76 | 0.89 | 1.60 | 1.62 | schematic | bias |
+| Worst product at fLO 1 GHz (spur_1g, stretch, not met) | at most -35 dBc | +27.3 | +41.1 | +40.9 | -48.2 | extracted | spec1g |
+| Ring recovery from forced states and a late clock, worst case (ring_recovery) | at most 10 cycles | 5 | 6 | 6 | 5 | schematic | ringrec |
+| LO start-up with a 3.9 GHz clock (lo_margin, not met) | at most 10 cycles | 3 | 999 | 999 | 3 | schematic | lostart39 |
+| Combiner image sequence (combiner_image) | at most -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
+| The model's wanted tone, switching bench's series (model_wanted_500m) | at least -4 dBm | +1.54 | -0.09 | -0.09 | +2.91 | model on transistor figures | model |
+| The model's image fed the combiner's node gains (combiner_model_image) | at most -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
+| LO arrival spread at the switch gates (core_skew, pu_core run) | at most 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
+| Controller bench, failed checks (logic_bench) | 0 | pending, not yet run | | | | | |
+| Controller outputs unknown after reset in Icarus (logic_reset) | 0 | pending, not yet run | | | | | |
+| Controller flow: violations, setup and hold slack (flow_violations, flow_setup, flow_hold) | 0 violations, slack at least 0 | pending, not yet run | | | | | |
+| Supply power with the controller, fLO 500 MHz | at most 40 mW at tt | pending, not yet run | | | | | |
+| Drain peak during the enable sequence (enable bench) | | pending, not yet run | | | | | |
+
+A value of 999 cycles means that no correct pattern was held. The power limit applies at tt only,
+and the other corners are listed for reference. The 1 GHz stretch row needs a 6 GHz clock, at
+which the LO ring holds its pattern only at ff_cold. With a 3.9 GHz clock the ring holds its
+pattern at tt and ff_cold only, and both rows stand in `signoff/pending` with their best figures.
+
+Other figures printed by the spectrum and LO benches of the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|
+| Image fLO - fBB, 500 MHz (dBc) | -62.9 | -51.7 | -56.9 | -62.5 | extracted | spec500 |
+| LO feedthrough, 500 MHz (dBc) | -86.4 | -88.1 | -91.7 | -85.1 | extracted | spec500 |
+| Wanted tone, 50 MHz (dBm) | +1.70 | -0.56 | +0.07 | +3.11 | extracted | spec50 |
+| Image fLO - fBB, 50 MHz (dBc) | -73.4 | -68.5 | -73.4 | -71.5 | extracted | spec50 |
+| LO feedthrough, 50 MHz (dBc) | -82.2 | -81.4 | -78.1 | -81.4 | extracted | spec50 |
+| Supply power, 50 MHz (mW) | 31.5 | 25.8 | 17.9 | 36.1 | extracted | spec50 |
+| LO duty at the pre-driver outputs, 3 GHz clock (%) | 33.45 to 33.47 | 32.97 to 33.38 | 32.84 to 33.10 | 33.50 to 33.54 | schematic | lostart |
+| LO skew over the six phases (ps) | 1.1 | 6.8 | 3.7 | 0.6 | schematic | lostart |
+| Pre-driver edges, fall and rise, 10 to 90 % (ps) | 31.5, 31.3 | 46.2, 45.1 | 42.1, 40.6 | 22.8, 22.5 | schematic | lostart |
+| LO generator and pre-driver power, 3 GHz clock (mW) | 3.8, 3.5 | 2.8, 2.8 | 2.9, 2.8 | 5.0, 4.4 | schematic | lostart |
+
+The worst product at tt, ss_cold and ff_cold is 3fLO + 3fBB. It comes from the even-order
+common-mode ripple on the shared drains, which the 100 ohm load leaves open, and the multipath
+model carries no term for it (design notes, What sets 3fLO+3fBB). Terminating the output's
+common mode off chip lowered it by 8 dB at tt and 10.4 dB at ss_cold (development runs,
+extracted core, 2026-12-20).
+
+In the mismatch run the LO feedthrough lies between -40.6 and -53.5 dBc over the samples and is
+the worst product in five of the eight. The image lies between -41.9 and -56.1 dBc.
+
+The path array passes DRC in the kit's KLayout deck with no error (density and antenna rules
+not run), and LVS matches 108 devices and 40 ports. Its extraction carries 2274 fF of wiring
+(`signoff run signoff/pu_core.toml`, same run).
+
+## Device stress
+
+The open drains swing above the supply. The SG13G2 Process Specification states the thin-oxide
+MOS to 1.65 V (sections 2.1 and 2.2, whose tables are given for VGS up to 1.65 V) and gives no
+separate limit for VDS, so we hold every device voltage to 1.65 V. The transconductors' VDS
+exceeds it by 0.1 V at ff_cold with fLO 50 MHz, so device stress is not met. It stands in
+`signoff/pending` (device_stress). The same document gives the drain breakdown BVDSS as at least
+2.0 V.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Against 1.65 V | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Drain peak to ground, 500 MHz | 1.467 V | 1.320 V | 1.304 V | 1.641 V | inside, 9 mV at ff_cold | extracted | spec500, sign-off run |
+| Drain peak to ground, 50 MHz | 1.577 V | 1.375 V | 1.394 V | 1.759 V | over at ff_cold | extracted | spec50, sign-off run |
+| Transconductor VDS, 50 MHz | | | | 1.748 V | over | extracted | `make stress`, ff_cold, 2026-12-20 |
+| Transconductor VDS, 500 MHz | | | | 1.637 V | inside, 13 mV | extracted | `make stress`, ff_cold, 2026-12-20, before the bias generator's injection floor |
+
+In the 50 MHz ff_cold stress run the other device voltages stay inside: transconductor VGD
+1.273 V and VGS 0.791 V, switch VDS 0.663 V and VGS 1.358 V, final inverter 1.36 V (design
+notes, Device stress). A bias reference that held gm rather than current constant would lower
+the path current at ff_cold and with it the swing.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+is an estimate from `.noise` at an operating point with one path's switches on. Two paths
+conduct at every instant, so the white output density in operation is taken as twice that of
+one path. The switching's folding of noise from the LO harmonics is not in the estimate.
+Figures from `make noise` (2026-12-20, extracted core, design notes, Noise estimate):
+
+| Corner | Output density at 500 MHz, one path | Estimate, two paths | Gate node at 10 MHz |
+|---|---|---|---|
+| tt | 9.69 nV/rtHz | -147.3 dBm/Hz | 12.1 nV/rtHz |
+| ss_hot | 8.12 nV/rtHz | -148.8 dBm/Hz | 12.5 nV/rtHz |
+| ss_cold | 7.08 nV/rtHz | -150.0 dBm/Hz | 11.5 nV/rtHz |
+| ff_cold | 10.1 nV/rtHz | -146.9 dBm/Hz | 10.8 nV/rtHz |
+
+Against the wanted tone at tt (+1.28 dBm, spec500) the output floor is about -148.6 dBc/Hz. The
+baseband side sets the floor near the carrier, at about -138 dBc/Hz. Both are estimates.
+
+## Settling and bias loop
+
+| Figure | Result | Source | Run |
+|---|---|---|---|
+| Two consecutive baseband periods, largest in-band difference, 500 MHz | -65.0 dBc | extracted | `make settling`, tt, 2026-12-20 |
+| The same at 50 MHz, record from 70 ns | -65.2 dBc | extracted | `make settling`, tt, 2026-12-20 |
+| Bias loop gain, unity gain, phase margin at tt | 32.5 dB, 1.33 MHz, 70.4 deg | schematic | `make loop`, 2026-12-20 |
+| Bias loop gain and phase margin over tt, ss_hot, ss_cold and ff_cold | 29.6 to 33.2 dB, 70.4 to 73.5 deg | schematic | `make loop`, 2026-12-20 |
+
+## Plots
+
+The output spectrum at fLO 500 MHz and tt, from spec500 in the sign-off run (`make spectrum`
+draws it again). The worst product is 3fLO + 3fBB at -50.2 dBc.
+
+![500 MHz output spectrum at tt](spectrum500_tt.png)
+
+The output spectrum at fLO 50 MHz and tt, from spec50 in the sign-off run (`make spectrum50`).
+The worst product is 3fLO + 3fBB at -48.0 dBc.
+
+![50 MHz output spectrum at tt](spectrum50_tt.png)
+
+The wanted tone and the worst product against fLO at tt. The line is the model with the ideal
+pulse, fBB = fLO/32, fed the tt parameters of the model bench (the same parameters in the
+sign-off run and in `make sweep` of 2026-12-20). The points are the extracted core: spec50 and
+spec500 from the sign-off run, spec200 and spec500_bb50 (fBB = 50 MHz) from `make sweep` of
+2026-12-20. The model's worst product lies 39 to 41 dB below the transistors' because it carries
+no drain term. Its wanted tone is 0.6 to 1.4 dB high because the pulse leaves out the gate
+kickback. `make sweep-png` draws it from the records of `make sweep`, `make spectrum` and
+`make spectrum50`.
+
+![wanted tone and worst product against fLO](sweep_tt.png)
+
+The worst product, image and LO feedthrough of each of the 8 mismatch samples at tt, beside the
+model's image fed that sample's fitted gains and skews (mc, sign-off run). `make mismatch-png`
+draws it after `make signoff`.
+
+![mismatch samples](mismatch_tt.png)
+
+The model's output with two equal baseband tones at fLO/32 and 3fLO/64 (15.6 and 23.4 MHz), each
+at half the single tone's drive, fed the tt parameters of the model bench in the sign-off run
+(`make twotone`). The third-order intermodulation products at fLO + 2f1 - f2 and fLO + 2f2 - f1
+lie beside the carrier at -49.6 dBc against each tone (-3.59 dBm). They keep the wanted tone's
+phase sequence over the six paths, so the paths pass them as they pass the wanted tone. The model carries no drain term, so the
+transistors' 3fLO +- 3fBB products are not in this plot.
+
+![two-tone spectrum, model](twotone_tt.png)
+
+The drawn path array (`make layout-png`).
+
+![pu_core layout](pu_core_layout.png)
