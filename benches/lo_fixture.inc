@@ -10,11 +10,24 @@ cw_clkp clkp 0 20f
 cw_clkn clkn 0 20f
 
 RRST rst_source rst 1k
+cw_rst rst 0 20f
 VEN en_source 0 {vdd}
 REN en_source en 1k
+cw_en en 0 20f
+
+* CONTROLLER, ITS CLOCK TAP AND THE CLOCK-LOSS GATE
+* The fixture's path gates sit at VSS, so gates_low is high throughout: a reset then restarts
+* the EN-off sequence with the flag already true, the case that must not delay start-up.
+XMON vdd 0 p0 p1 p2 p3 p4 p5 bias_en ck bias_gate clock_monitor
+XCTRL vdd 0 ck rst en vdd drv_en bias_en pohx6_ctrl
+cw_ck ck 0 15f
+cw_drv_en drv_en 0 15f
+cw_bias_en bias_en 0 15f
+* bias_gen's enable inverter
+cw_bias_gate bias_gate 0 3f
 
 * LO GENERATOR
-XLO vddgen 0 clkp clkn rst en p0 p1 p2 p3 p4 p5 enf lo_gen
+XLO vddgen 0 clkp clkn rst drv_en p0 p1 p2 p3 p4 p5 enf lo_gen
 cw_p0 p0 0 10f
 cw_p1 p1 0 10f
 cw_p2 p2 0 10f

@@ -17,7 +17,7 @@ RBQP sbqp bbqp 200
 RBQN sbqn bbqn 200
 
 XCOMB bbip bbin bbqp bbqn gr g0 g1 g2 g3 g4 g5 0 bb_combiner
-XBIAS vdd 0 en gr g0 g1 g2 g3 g4 g5 bias_gen
+XBIAS vdd 0 en gr g0 g1 g2 g3 g4 g5 ramp bias_gen
 
 * PATH 0 ON: its pre-driver output held low, every other LO input high
 XCORE vdd 0

@@ -11,7 +11,7 @@ RIN source_in bbin 200
 RQP source_qp bbqp 200
 RQN source_qn bbqn 200
 XCOMB bbip bbin bbqp bbqn gr g0 g1 g2 g3 g4 g5 0 bb_combiner
-XBIAS vdd 0 bias_en gr g0 g1 g2 g3 g4 g5 bias_gen
+XBIAS vdd 0 bias_en gr g0 g1 g2 g3 g4 g5 ramp bias_gen
 
 * the path array on the gate nodes, every switch open
 XARRAY vdd 0

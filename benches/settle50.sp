@@ -1,6 +1,7 @@
 pohx6 settling record, two baseband periods, fLO 50 MHz
 .param flo=50e6 tgrid=5p periods=2
 .include benches/spectrum.inc
+.include benches/dut_held.inc
 * the chokes' 20 ns start error needs 70 ns to settle under -60 dBc at 50 MHz
 .param tset=70n
 .end

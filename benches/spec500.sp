@@ -1,4 +1,5 @@
 pohx6 output spectrum, fLO 500 MHz
 .param flo=500e6 tgrid=1p periods=1
 .include benches/spectrum.inc
+.include benches/dut_ctrl.inc
 .end

@@ -46,14 +46,6 @@ RLOAD outp outn 100
 CPADP outp 0 150f
 CPADN outn 0 150f
 
-XDUT vdd 0 bbip bbin bbqp bbqn clkp clkn rst en outp outn pohx6
-
-* RUNNING START
-* The operating point is taken with paths 0 and 1 on and the baseband at 60 deg, where
-* they draw no differential current, so the chokes start near their running current.
-.ic v(xdut.l0)=0 v(xdut.l1)=0
-+ v(xdut.l2)={vdd} v(xdut.l3)={vdd} v(xdut.l4)={vdd} v(xdut.l5)={vdd}
-
 .control
 save outp outn vdd vdd#branch
 tran $&tgrid $&tstop $&tset $&tmax

@@ -12,6 +12,7 @@ end
 .endc
 
 .include benches/spectrum.inc
+.include benches/dut_held.inc
 
 .control
 * back to the transient: the spectrum body leaves its linearized record current

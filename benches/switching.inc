@@ -23,7 +23,7 @@ CW_BBQN bbqn 0 20f
 VEN sen 0 {vdd}
 REN sen en 1k
 XCOMB bbip bbin bbqp bbqn gr g0 g1 g2 g3 g4 g5 0 bb_combiner
-XBIAS vdd 0 en gr g0 g1 g2 g3 g4 g5 bias_gen
+XBIAS vdd 0 en gr g0 g1 g2 g3 g4 g5 ramp bias_gen
 CW_G0 g0 0 10f
 CW_G1 g1 0 10f
 CW_G2 g2 0 10f

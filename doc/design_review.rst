@@ -42,8 +42,8 @@ gave. Figures are schematic simulations unless the line says otherwise; the run 
      - An EN synchroniser at the LO rate delays start-up past 10 cycles, and one shared drv_en cuts pulses
      - high
      - EN is synchronised by two TSPC stages on the fast clock and never cleared by RST; each lo_drv latches its enable while its own phase is low
-     - ``lostart`` with EN high through reset at every corner; the enable bench (with the controller)
-     - 3 cycles at tt and ff_cold, 6 at ss_hot and ss_cold, at every release phase; open: the enable bench comes with the controller
+     - ``lostart`` with the controller and EN high through reset at every corner; the enable bench's EN-off and EN-on windows (row enable_whole_pulses)
+     - 3 cycles at tt and ff_cold, 6 at ss_hot and ss_cold, at every release phase; with the controller 3 cycles at tt (development run); the shortest LO pulse at an enable edge is judged by enable_whole_pulses at every corner; fixed
 
    * - R5
      - The output-level chain is 4 to 6 dB optimistic (gate kickback, output resistance)
@@ -56,8 +56,8 @@ gave. Figures are schematic simulations unless the line says otherwise; the run 
      - Opening every switch while the chokes carry current kicks the drains by volts
      - high
      - On EN falling the gate bias ramps below threshold over >= 200 ns; RST never gates the drivers or the bias
-     - ``bias`` bench ``ramp_ns`` at every corner; the enable bench (drain peak within 50 mV of the running peak)
-     - ramp 339 to 689 ns at the four corners, sign-off run of 2026-12-20; open: the enable bench and the controller's count come later
+     - ``bias`` bench ``ramp_ns`` at every corner; the enable bench, row enable_drain_peak (every window's drain peak at most 50 mV over the running peak)
+     - ramp 215 to 457 ns at the four corners with the 16 um sinks; drain peaks of the EN, RST and clock windows 5 to 394 mV under the running peak at tt (development run); the controller ends the sequence on gates_low, not a count (F1); fixed
 
    * - R7
      - LO feedthrough is set by the A/B offset, not by gain
@@ -97,23 +97,23 @@ gave. Figures are schematic simulations unless the line says otherwise; the run 
    * - C1
      - RST during the EN-off sequence resets the controller to drv_en = EN = 0, so all switches open while the chokes still carry current
      - high
-     - RST sets drv_en = 1 with a full count, which then runs down after release if EN is low; RST pulses during the EN-off ramp in the enable bench
-     - the controller's logic bench and the enable bench
-     - not built; open: rule in the controller's description
+     - RST sets drv_en and clears the flag synchroniser, so the EN-off sequence restarts and ends only when gates_low has passed three flops again
+     - the logic bench (RST at every point of the EN-off sequence); enable window rst_ramp (RST pulses during the ramp, drv_en must stay high)
+     - logic bench 0 failures; drv_en stayed at 1.19 V or more through the RST pulses at tt, drain peak 378 mV under the running peak (development run); fixed
 
    * - C2
      - With no clock the dynamic ring drifts to all-low (every switch open at full bias) or all-high
      - high
      - Keepers on the ring nodes and a clock-loss detector holding bias_en low
-     - enable bench: drain peak after a long stop at 85 C and after a late clock start
-     - keepers on every dynamic ring node; the state held for 1 us with the clock stopped at ss_hot and ff_cold in a development run, not a bench; no clock-loss detector; open
+     - ``bias`` bench scene 2 (clock stopped low, then high for 10 us; rows clock_loss_trip, clock_loss_release, gate_restart_overshoot); enable windows clock_restart and late_clock
+     - keepers on every dynamic ring node; clock_monitor trips in 397 to 1037 ns and releases within 0.9 ns at the four corners; the gates stay at 0.098 V or less through a 10 us stop; clock_restart and late_clock drain peaks 390 mV or more under the running peak at tt (development run); fixed
 
    * - C3
      - Holding the ring in preset while RST is high charges the chokes with baseband current, which kicks the drains at release
      - medium
      - The ring keeps running while RST is high and is preset for one clock on the synchronised falling edge of RST
      - ``lostart`` (start-up with the one-clock preset); release at a baseband peak in the enable bench
-     - one-clock preset built; lostart 3 to 6 cycles; fixed in the circuit; the release test at a baseband peak comes with the enable bench
+     - one-clock preset built; lostart 3 to 6 cycles; enable window rst_peak (fBB = fLO/320, RST released with I at its peak): drain peak 5 mV under the running peak at tt (development run); fixed
 
    * - C4
      - The bias stability row can pass with a ringing loop, because GR settles back to its old value
@@ -401,3 +401,86 @@ found on the way (M1, M2).
      - ``make settling`` on the extracted core, tt
      - -65.0 dBc at 500 MHz (from 50 ns) and -65.2 dBc at 50 MHz (from 70 ns), 2026-12-20; fixed
 
+
+The controller, the clock-loss detector and the enable bench
+------------------------------------------------------------
+
+The controller was built to the plan as fixed by F1 to F3 of the review of the remaining plan.
+The plan of its analog side (the top's split, the clock monitor with its detector, gates_low,
+the enable bench) was reviewed before design by one reviewer given only the specification and
+that plan, who worked cases by hand and in small ngspice decks (K1 to K6). Figures are
+``signoff sim`` runs of 2026-12-21 unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result and status
+
+   * - F1
+     - An EN-off count of LO cycles covering the ramp at 1 GHz (about 4200 clock cycles) cannot be benched, and a 10-bit counter misses the 1.0 ns flow
+     - high
+     - The sequence ends on bias_gen's flag gates_low, synchronised by the controller; no count. The slow analog paths are shown in the bias bench, the whole IP only in short windows of the enable bench
+     - ``bias`` bench at every corner (gates_low, gate DC on EN rising and on restart, detector trip and release); ``enable`` bench; ``flow``
+     - see K3 to K5 below and the rows gates_low_current, clock_loss_trip, clock_loss_release, gate_restart_overshoot, enable_drain_peak; flow setup slack 0.30 ns and hold slack 0.12 ns at 1.0 ns (``make ctrl``); fixed
+
+   * - F2
+     - The controller's gate-level netlist raises the cost of every whole-IP run
+     - medium
+     - The smallest flag controller: six flops, 23 cells, 262 transistors after the flow. Its netlist runs in spec500, lostart, lostart39, ringrec and the enable bench; where EN is high for a whole run (spec50, spec1g, mc and the make targets) the benches run ``pohx6_analog`` with drv_en and bias_en on the EN pin
+     - spec500 at every corner with the netlist; ``doc/ci-minutes.md``
+     - spec500 at tt took 12.3 CPU minutes with the controller against 8.3 without (development run); the CI-minutes table is rebuilt from the sign-off run; fixed, the cost is recorded
+
+   * - F3
+     - With the flag, a reset while the gates are still low ends the restarted EN-off sequence before EN is seen, and pulses resume at clocks 14 to 20
+     - high
+     - RST clears the flag synchroniser, which is one flop deeper than EN's, and never clears the EN synchroniser
+     - logic bench case "EN high through reset, flag high"; ``lostart``, ``lostart39`` and ``ringrec`` with the controller and gates_low tied high
+     - logic bench 0 failures; lostart 3 cycles at tt with the controller (development run); fixed
+
+   * - K1
+     - In the operating point the clock is static, so one clock-loss integrator sits charged and every bench that starts running would start with the bias off
+     - high
+     - Every running start sets both integrators to 0 V by ``.ic`` (``benches/dut_held.inc``, ``benches/dut_ctrl.inc``) and the ramp to its running level; the enable bench reads every ``.ic`` node back at t = 0 and fails on a miss
+     - spec500, spec50 and the enable bench at every corner
+     - spec500 at tt with the controller: +1.28 dBm and -50.1 dBc, as before; every ``.ic`` of the enable bench read back within 0.001 mV; fixed
+
+   * - K2
+     - A power-up with no clock enables the bias while the ring and the pre-driver latches sit frozen (say 111000), and the clock's start then cuts one path's current: about 3 V of drain spike
+     - high
+     - The integrators' capacitors sit to VDD, so they power up tripped and the bias stays off until both clock levels are seen
+     - ``bias`` scene 3 (supply ramp, clock 2 us later), row bias_off_without_clock; enable window late_clock (ring 111000, en_sync high, clock late)
+     - gate before the clock 0.028 to 0.061 V at the four corners; late_clock drain peak 1.21 V at tt, 394 mV under the running peak; fixed
+
+   * - K3
+     - A gates_low flag left from before a bias start lets drv_en fall three clocks after EN falls while the gates are still rising: 1.4 mA a side cut and 1.96 V at the drain at tt
+     - medium
+     - The flag synchroniser is held clear while en_sync is high, and gates_low is the enable ramp near its top NORed with the bias enable, so it falls within 0.3 ns of the bias being enabled
+     - logic bench (4428 failures on the RTL without the clear, 0 with it); ``bias`` figures low_fall_ns
+     - gates_low falls 0.16 to 0.27 ns after the bias enable rises, gates unchanged by then; fixed
+
+   * - K4
+     - The switch-off spike is about 0.55 V/mA of choke current at 50 MHz and 1.3 to 1.4 V/mA at 500 MHz, so a trip set in volts that passes at 50 MHz fails at 500 MHz
+     - medium
+     - The trip is set by the path current: 16 um sinks hold the gates at 0.03 to 0.06 V, and gates_low rises only when the ramp is near its top; the enable bench has EN-off windows at 50 and 500 MHz
+     - row gates_low_current (at most 0.1 mA a side at the gate DC + 0.13 V); enable windows en_off_50m and en_off_500m
+     - 0.001 to 0.058 mA a side at the four corners; EN-off drain peaks 1.21 V (50 MHz) and 1.25 V (500 MHz) at tt, 394 and 350 mV under the running peak; fixed
+
+   * - K5
+     - The enable bench's windows cost about 125 CPU s each at 50 MHz, 2.5 times the 20 CPU-minute aim
+     - medium
+     - Windows of 8 to 40 ns started by ``.ic`` on the bias nodes, the controller's latches, the ring and the synchronisers; the bias states come from clockless runs of the bias circuit (10 s); events with one start state share a window
+     - ``enable`` CPU figures at every corner; ``doc/ci-minutes.md``
+     - 326 CPU s at tt (development run); the four corners come to about 22 CPU minutes; open, 2 minutes over the aim
+
+   * - K6
+     - A preset into 011000 gives the controller's clock a 167 ps low phase at fLO 1 GHz, against the slow Liberty's 0.214 ns minimum pulse; drv_en rises three clocks after EN, not two; bias_en is unknown until two clocks have passed
+     - low
+     - At a reset release every flop but flag_meta already holds its reset value, so a short clock pulse there changes nothing; the logic bench expects two clocks for bias_en and three for drv_en; the reset test clocks during reset, as the ring runs during reset
+     - logic bench and reset test
+     - 0 failures, 0 unknown outputs; no fix needed for the runt

@@ -40,7 +40,7 @@ RQP source_qp bbqp 200
 RQN source_qn bbqn 200
 
 XCOMB bbip bbin bbqp bbqn gr g0 g1 g2 g3 g4 g5 0 bb_combiner
-XBIAS vdd 0 bias_en gr g0 g1 g2 g3 g4 g5 vctrl_amp vctrl_gates {opened_name}
+XBIAS vdd 0 bias_en gr g0 g1 g2 g3 g4 g5 ramp vctrl_amp vctrl_gates {opened_name}
 
 * BREAK, amplifier side first
 VPROBE vctrl_amp vctrl_gates dc 0 ac 1

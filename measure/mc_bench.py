@@ -20,6 +20,7 @@ pohx6 mismatch sample, fLO 500 MHz
 save lchp#branch lchn#branch {lo_nodes} {gate_nodes}
 .endc
 .include {root}/benches/spectrum.inc
+.include {root}/benches/dut_held.inc
 .control
 setplot tran1
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt bias_gen VDD VSS BIAS_EN GR G0 G1 G2 G3 G4 G5
+.subckt bias_gen VDD VSS BIAS_EN GR G0 G1 G2 G3 G4 G5 RAMP
 
 * REFERENCE, BETA MULTIPLIER IN WEAK INVERSION
 * The pair runs in weak inversion, so the current goes as n*kT/q*ln(8)/R and rises
@@ -91,17 +91,18 @@ XML5 G5 bias_n VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=54.4p ad=54.4p ps=325.44
 * ENABLE RAMP
 XME1 enable_bar BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XME2 enable_bar BIAS_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 125 kohm into about 4 pF: gates fall 90 to 10 % in 340 ns or more
-XRR enable_bar ramp VSS rppd w=1u l=486u
-XCR VSS ramp VSS VSS sg13_lv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 175 kohm into about 4 pF: gates fall 90 to 10 % in 200 ns or more
+XRR enable_bar RAMP VSS rppd w=1u l=680u
+XCR VSS RAMP VSS VSS sg13_lv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * SINKS, PATH NODES ONLY
-* GR keeps its bias, so the loop does not fight the sinks; off level 0.09 to 0.19 V
-XMK0 G0 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMK1 G1 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMK2 G2 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMK3 G3 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMK4 G4 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMK5 G5 ramp VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* GR keeps its bias, so the loop does not fight the sinks; 16 um holds the gates near 0.03 to 0.06 V,
+* where the baseband peak leaves well under 0.1 mA a side
+XMK0 G0 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMK1 G1 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMK2 G2 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMK3 G3 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMK4 G4 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMK5 G5 RAMP VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 
 .ends bias_gen

@@ -7,20 +7,23 @@ a 1/3-duty LO and a balanced baseband cancel every LO-harmonic product below 5fL
 circuit serves many bands with no filter and no trim.
 
 ```
- BBIP BBIN BBQP BBQN                          CLKP CLKN  RST   EN
-  |    |    |    |                              |    |    |     |
- +v----v----v----v---+ G0..G5 (x3 ties) +-------v----v----v-+   |
- | bb_combiner  rppd |---------------->G| lo_gen             |<--+ ENI
- | 6 phases, equal   |   +-----------+  | clock rx, RST/EN   |   |
- | leg loads; GR     |   | pu_core   |  | synchronisers,     |   |
- +--^-------------+--+   | 18 slices |  | self-correcting    |   |
-    | inject      |GR    | 18 final  |  | TSPC ring 110000   |   |
- +--+-------------v--+   | inverters |  +--P0..P5, ENF-------+   |
- | bias_gen          |   |           |      |                   |
- | weak-inversion    |   |      L0..L17<-- lo_drv x6 (x3 ties)  |
- | ref, replica loop,|   +--OUTP-OUTN+                          |
- | matched injection |<-- bias_en ------------------------------+
- +-------------------+
+ BBIP BBIN BBQP BBQN                          CLKP CLKN  RST            EN
+  |    |    |    |                              |    |    |              |
+ +v----v----v----v---+ G0..G5 (x3 ties) +-------v----v----v-+ drv_en  +--v------------+
+ | bb_combiner  rppd |---------------->G| lo_gen             |<--------| pohx6_ctrl    |
+ | 6 phases, equal   |   +-----------+  | clock rx, RST and  |         | EN and flag   |
+ | leg loads; GR     |   | pu_core   |  | EN synchronisers,  |         | synchronisers |
+ +--^-------------+--+   | 18 slices |  | self-correcting    |         | sg13g2 cells  |
+    | inject      |GR    | 18 final  |  | TSPC ring 110000   |         +--^-------+--^-+
+ +--+-------------v--+   | inverters |  +--P0..P5, ENF-------+          CK|bias_en|  |
+ | bias_gen          |   |           |      |         |               +--+-------v+ |
+ | weak-inversion    |   |      L0..L17<-- lo_drv x6  +-------------->| clock_    | |
+ | ref, replica loop,|   +--OUTP-OUTN+     (x3 ties)     P0..P5       | monitor,  | |
+ | sinks on a ramp   |<-------------- bias enable (stopped clock: off) -| clk loss  | |
+ +--------+----------+                                                +-----------+ |
+          | RAMP        +-----------+                                   gates_low   |
+          +------------>| gates_low |-------------------------------------------------+
+                        +-----------+
 ```
 
 ## Results
@@ -85,13 +88,15 @@ The drawn path array (`make layout-png`):
 ![pu_core layout](doc/pu_core_layout.png)
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
-The design notes are in `doc/design.md`, the review table in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`, the design notes are in `doc/design.md`, the review table
+in `doc/design_review.rst`.
 
 ## Set-up and use
 
 The project needs this machine's tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout's Python (`$PYTHON_EXE`) for the layout script, Magic and Netgen (which signoff runs for
-LVS and extraction), Python 3 with venv, and `signoff`, the project's sign-off tool. Only a run whose last line is
+LVS and extraction), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts at
+`$FLOW_HOME` for the controller, Python 3 with venv, and `signoff`, the project's sign-off tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
@@ -105,24 +110,26 @@ and the measurements need numpy alone, so scipy, which the specification names f
 is not installed); `make
 spectrum` also draws the path array and extracts it. Other targets: `make signoff` (the whole
 sign-off run), `make gds` and `make extracted` (the drawn array and its merged extraction),
-`make layout-png`, `make slice` (the level chain of one slice), `make settling` (two consecutive
+`make ctrl` (the controller through the OpenROAD flow and its gate-level SPICE), `make logic` (its Icarus benches), `make layout-png`, `make slice` (the level chain of one slice), `make settling` (two consecutive
 periods at 500 and 50 MHz), `make loop` (bias loop gain and phase margin at every corner),
 `make stress` (peak device voltages in the path array), `make products` (the model against
 the transistors product by product), `make sweep` (the model over fLO and fBB with transistor
 points), `make noise` (the `.noise` estimate), `make crossed` (block benches at the
-crossed corners). `.ci/run` builds, runs `signoff run`
+crossed corners), and the datasheet's plots: `make spectrum50`, `make twotone`, `make sweep-png`,
+`make mismatch-png`. `.ci/run` builds, runs `signoff run`
 on every configuration in `signoff/` and runs the tests.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file: bb_combiner, bias_gen, lo_gen, lo_drv, pu_core, and the top pohx6 |
+| `spice/` | one block a file: bb_combiner, bias_gen, gates_low, clock_monitor, lo_gen, lo_drv, pu_core, and the top (pohx6_analog and pohx6) |
+| `rtl/`, `flow/` | the controller pohx6_ctrl in SystemVerilog and its OpenROAD flow set-up |
 | `layout/` | the klayout.db script of the path array and its picture script |
-| `benches/` | ngspice decks: spectrum (spec500, spec50, spec1g), lostart, lostart39, ringrec, bias, combiner, core_skew, slice, settling, stress; configurations of the make-only benches |
+| `benches/` | ngspice decks: spectrum (spec500, spec50, spec1g), lostart, lostart39, ringrec, bias, combiner, core_skew, slice, settling, stress, the enable bench's fixtures; the controller's Icarus benches (`benches/logic/`); configurations of the make-only benches |
 | `model/` | the multipath model (numpy only) |
-| `measure/` | bench measurements and the model's command benches: the FFT spur finder, the LO pattern counter, the mismatch bench with its window fit, the slice series, the switching series, the model and combiner-model benches, the product table and the sweep, the bias loop-gain bench, the spectrum plot |
-| `tools/` | the finger merge of the extracted path array, the CI minutes table |
+| `measure/` | bench measurements and the command benches: the FFT spur finder, the LO pattern counter, the mismatch bench with its window fit, the slice series, the switching series, the model and combiner-model benches, the product table and the sweep, the bias loop-gain bench, the enable bench, the logic bench and the flow script, the plots |
+| `tools/` | the finger merge of the extracted path array, the controller's SPICE writer, the CI minutes table |
 | `signoff/` | the configurations (pohx6, pu_core), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults (`tests/faults/`), project test inputs (`tests/cases/`) |
-| `doc/` | design notes, review table (`design_review.rst`), design failures, attempts on unmet rows (`attempts/`), CI minutes, plots |
+| `doc/` | datasheet (`datasheet.md`), design notes, review table (`design_review.rst`), design failures, attempts on unmet rows (`attempts/`), CI minutes, plots |

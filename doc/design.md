@@ -5,11 +5,14 @@
 | Block | File | What it is |
 |---|---|---|
 | bb_combiner | `spice/bb_combiner.spice` | rppd network, DC-coupled. Node Gk = CM + a cos(wBB t + k 60 deg), a = 0.65 of the leg's open-circuit amplitude through 200 ohm (0.13 V). Every node has 1.46 kohm Thevenin resistance and the same CM weight; every leg carries the same load. GR is a CM-only copy for the bias loop. |
-| bias_gen | `spice/bias_gen.spice` | Beta-multiplier reference in weak inversion with start-up. A 1:5 replica slice (transconductor and switch held on) closes a one-stage loop whose control node VCTRL drives seven matched PMOS sources into G0..G5 and GR. BIAS_EN low ramps NMOS sinks on G0..G5 through 125 kohm into a MOS capacitor, so the gates fall below threshold over several hundred ns. |
+| bias_gen | `spice/bias_gen.spice` | Beta-multiplier reference in weak inversion with start-up. A 1:5 replica slice (transconductor and switch held on) closes a one-stage loop whose control node VCTRL drives seven matched PMOS sources into G0..G5 and GR. BIAS_EN low ramps 16 um NMOS sinks on G0..G5 through 175 kohm into a MOS capacitor (the RAMP port), so the gates fall below threshold over 200 ns or more. |
 | lo_gen | `spice/lo_gen.spice` | Differential clock receiver, six TSPC flip-flops in a ring with D0 = NOR(P1, P2, P3) (self-correcting, 110000 rotation), dummy NOR and gate loads so every phase is equally loaded. RST is synchronised on the fast clock; the ring runs while RST is high and is preset to 110000 for one clock on the synchronised falling edge. EN is synchronised by two TSPC stages to ENF and never reset. |
 | lo_drv | `spice/lo_drv.spice` | Enable latch transparent while its own phase is low, NAND, four tapered inverters (last stage 44/104 um). Output active low, into three slices of the path array and their wires. |
 | pu_core | `spice/pu_core.spice`, `layout/pu_core.py` | 18 separate slices. Slice s: MA (32/0.2 um) on Gs to OUTP and MB on G(s+9 mod 18) to OUTN, each through its own 40/0.13 um switch to VSS, both switches driven by the slice's own final inverter from Ls. Drawn, checked and extracted; the benches simulate its extraction. |
-| pohx6 | `spice/pohx6.spice` | The top. Six-path mode ties the core's L and G inputs in threes; EN drives bias_en and lo_gen's enable directly until the controller exists. Estimated wire loads outside the core are `cw_*` capacitors. |
+| clock_monitor | `spice/clock_monitor.spice` | Equal input inverters on P0..P5; P0's is buffered to CK, the controller's clock. Two missing-edge integrators hold the bias enable low while the clock is stopped at either level, and power up tripped. |
+| gates_low | `spice/gates_low.spice` | Flag for the controller: the enable ramp near its top (sinks fully on) and the bias enable low. |
+| pohx6_ctrl | `rtl/pohx6_ctrl.sv`, `flow/` | EN and gates_low synchronisers and the drv_en flop, on sg13g2 standard cells through the stock OpenROAD flow; its routed netlist runs at transistor level. |
+| pohx6 | `spice/pohx6.spice` | The top: `pohx6_analog` (every analog block, six-path mode tying the core's L and G inputs in threes) and `pohx6_ctrl`. Estimated wire loads outside the core are `cw_*` capacitors. |
 
 ## Sizes
 
@@ -256,17 +259,83 @@ is small at 50 MHz. The chain is 1.1 dB pessimistic at 500 MHz. The slice bench 
 slice's kickback alone through 4.38 kohm; in the array six gates on a node switch at two
 instants through 1.46 kohm and the node's wire, which the single-slice bench does not reproduce.
 
-## Controller (not built yet)
+## Controller
 
-The controller `pohx6_ctrl` comes with the enable bench. Its rules, fixed by the review:
+The controller `pohx6_ctrl` (`rtl/pohx6_ctrl.sv`) sequences EN and RST. It is synthesised and
+routed by the kit's stock OpenROAD flow (`make ctrl`, `measure/flow.py` with `flow/`), and its
+routed netlist is written as a SPICE subcircuit on the kit's sg13g2 standard cells
+(`tools/ctrl_spice.py`), 23 cells and 262 transistors.
 
-- On EN falling, bias_en falls at once and drv_en falls only after a count of LO cycles that
-  covers the bias ramp-down at the highest fLO. On EN rising both rise.
-- RST sets drv_en = 1 with a full count, which then runs down after release if EN is low, so
-  a reset during the EN-off sequence never opens every switch while the chokes carry current
-  (C1). LO start-up is never delayed by the controller (R4).
-- The enable bench applies RST pulses during the EN-off ramp, stops the clock for a long time
-  at 85 C, starts it late, and releases RST at a baseband peak with a low fBB (C2, C3).
+| Register | Clocked by | Reset by RST | What it does |
+|---|---|---|---|
+| en_meta, en_sync | CK | no | EN synchroniser; en_sync is bias_en |
+| flag_meta, flag_mid, flag_sync | CK | cleared | gates_low synchroniser, held clear while en_sync is high |
+| drv_en | CK | set | next value 1 if en_sync, else 0 once flag_sync, else held |
+
+- EN falls: bias_en falls two clocks later and bias_gen ramps the gates down. When the ramp is
+  near its top, gates_low rises. Three clocks later drv_en falls, lo_gen resynchronises it on
+  the fast clock, and each pre-driver stops after a whole pulse. The chokes' current has
+  ramped down with the gates before any switch stays open (R6).
+- EN rises: bias_en rises two clocks later and drv_en three clocks later. The bias starts
+  within the bias_startup row's 2 us.
+- RST sets drv_en at once and clears the flag synchroniser, so a reset during the EN-off ramp
+  never opens every switch early (C1). RST never clears the EN synchroniser, so it never gates
+  the bias. With EN high through a reset and the gates still low (power-up), EN is through its
+  two flops before the flag is through its three, so drv_en stays high and LO start-up is not
+  delayed (F3, R4).
+- The flag synchroniser is held clear while en_sync is high. A flag left over from before the
+  bias started therefore never ends the next EN-off sequence early (review K3).
+
+Its clock CK is P0 through `clock_monitor`, which puts an equal small inverter on each of P0 to
+P5, so the ring stays equally loaded. The EN synchroniser's flops have no reset, so bias_en is
+unknown until two clocks have passed with EN defined. In the IP the ring runs while RST is high,
+so this is always the case after a reset. The Icarus reset test holds RST for two clock edges
+before it checks outputs.
+
+Where EN is high for a whole run (spec50, spec1g, mc, and the make targets built on the
+spectrum include), the controller's outputs equal EN, so those benches run `pohx6_analog` with
+drv_en and bias_en tied to the EN pin (`benches/dut_held.inc`). spec500, lostart, lostart39,
+ringrec and the enable bench run the gate-level netlist (`benches/dut_ctrl.inc`,
+`benches/lo_fixture.inc`). In lostart the fixture's gates are at VSS, so gates_low is tied high
+there, the reset case of F3.
+
+## Clock-loss detector and gates_low
+
+`clock_monitor` holds the bias off while the clock is stopped, so a ring that is not clocked
+never leaves the paths at full bias (C2). Two integrators (`stuck_low`, `stuck_high`) are
+charged by a 0.15/20 um PMOS into a MOS capacitor to VDD, one cleared while CK is high and the
+other while CK is low. The bias enable passes only while both are below the NOR's threshold, so
+a clock stopped at either level trips it. Because the capacitors sit to VDD, both integrators
+power up charged, and a power-up with no clock never enables the bias (review K2). A
+stopped clock leaves the pre-drivers enabled and the ring held on its keepers, so the bias ramps
+down through bias_gen's own enable ramp while two paths still conduct.
+
+`gates_low` is taken from bias_gen's enable ramp. A skewed inverter (4 um PMOS against a
+0.15/10 um NMOS) switches at 58 to 72 % of VDD over the corners, where the sinks are fully on,
+and a NOR with the bias enable clears the flag at once when the bias is enabled again. The
+sinks were widened from 4 to 16 um and the ramp's resistor lengthened to 175 kohm, so the gates
+settle at 0.03 to 0.06 V and the baseband peak on top of them leaves at most 0.06 mA a side
+(review K4, whose spike is 0.55 V/mA at 50 MHz and 1.3 to 1.4 V/mA at 500 MHz at tt).
+
+Bias bench figures (`signoff sim signoff/pohx6.toml bias`, schematic, 2026-12-21):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gates_low after EN falls | 978 ns | 954 ns | 616 ns | 985 ns |
+| ramp at that instant | 70.6 % | 68.4 % | 58.5 % | 72.2 % |
+| highest gate peak then (gate + 0.13 V) | 0.177 V | 0.213 V | 0.238 V | 0.161 V |
+| path current a side at that peak | 0.020 mA | 0.058 mA | 0.001 mA | 0.005 mA |
+| gates_low falls after the bias is enabled | 0.20 ns | 0.27 ns | 0.27 ns | 0.16 ns |
+| detector trip, clock stopped low / high | 643 / 637 ns | 1037 / 1037 ns | 703 / 703 ns | 406 / 397 ns |
+| detector release after a restart | 0.55 / 0.48 ns | 0.90 / 0.75 ns | 0.90 / 0.75 ns | 0.38 / 0.33 ns |
+| highest gate in a 10 us stop | 0.042 V | 0.098 V | 0.044 V | 0.027 V |
+| gate overshoot on EN rising / restart | 0.59 / 0.58 % | 0.56 / 0.50 % | 1.89 / 1.86 % | 0.98 / 0.96 % |
+| gate before the clock starts, power-up | 0.040 V | 0.061 V | 0.039 V | 0.028 V |
+
+The gate DC overshoots by 0.5 to 1.9 % when the bias starts, which is the bias loop's own
+settling (bias_stability holds it to 10 %). The rows gates_low_current, clock_loss_trip,
+clock_loss_release, gate_restart_overshoot and bias_off_without_clock hold these figures at
+every corner.
 
 ## Model
 

@@ -326,3 +326,84 @@ simulations at tt unless stated.
   at the supply and the model does not carry.
 - Fix: none in the model yet; it is written down as left out, with the runs that found the
   mechanism (design notes, What sets 3fLO+3fBB).
+
+## Controller floorplan stopped with PDN-0185
+- Symptom: the flow's floorplan step stopped with PDN-0185 at 30 % core utilisation.
+- Cause: six flops make a core of about 33 um, and the platform's TopMetal1 power stripes
+  need about 55 um.
+- Fix: a fixed die of 100 x 100 um with the core from 18 to 82 um.
+
+## Flow timing script crashed OpenSTA
+- Symptom: OpenSTA stopped on signal 11 in the flow's timing script, and `measure.flow` exited
+  non-zero.
+- Cause: the fanout violation count was asked for before any check report had been made.
+- Fix: the script reports the check types first.
+
+## drv_en rises one clock after bias_en
+- Symptom: the logic bench's first expectation, drv_en rising two clocks after EN, failed.
+- Cause: drv_en is a register fed from the EN synchroniser's second flop, so it rises on the
+  third edge, one after bias_en.
+- Fix: the bench expects two edges for bias_en and three for drv_en.
+
+## Yosys wrote the controller flat, without supplies
+- Symptom: `write_spice` wrote no subcircuit and no supply pins.
+- Cause: the module marked top is written flat, and cell modules read without bodies are taken
+  as black boxes.
+- Fix: the cells are read with `-noblackbox`, VDD and VSS are added as global inputs, then the
+  cells are marked black boxes and the top mark is removed (`tools/ctrl_spice.py`).
+
+## Controller netlist under the netlist key
+- Symptom: with the controller under the `netlist` key, ngspice stopped on an unknown
+  subcircuit `sg13g2_buf_1`.
+- Cause: signoff includes such a file as it is and adds no standard cells.
+- Fix: the controller is given under `schematic`, for which signoff pulls each standard cell
+  it uses from the kit's SPICE.
+
+## A stale gates_low flag could end an EN-off sequence early
+- Symptom: found by the review of the controller change (K3). With the flag synchroniser
+  sampling all the time, it held a true flag through a bias start-up. An EN that fell just
+  after the gates rose through the trip let drv_en fall three clocks later with the gates
+  still rising, about 1.4 mA a side cut at tt and 1.96 V at the drain.
+- Cause: the flag synchroniser kept the old flag while EN was high.
+- Fix: the flag synchroniser is held clear while the synchronised EN is high, and gates_low is
+  qualified by the enable ramp at its top. The logic bench gave 4428 failures on the old RTL
+  and 0 on the new (`python3 -m measure.logic`, 2026-12-21).
+
+## Sinks too weak for the switch-off current
+- Symptom: with the 4 um sinks the gates settled at 0.126 V (tt) and 0.194 V (ss_hot) after EN
+  fell, so the baseband peak on top left 0.19 and 0.85 mA a side, over the 0.1 mA that the
+  switch-off spike allows (review K4).
+- Cause: the sinks pull against the combiner's 1.46 kohm and the running injection.
+- Fix: 16 um sinks, and the ramp's resistor lengthened from 486 to 680 um, so the gates still
+  fall over 200 ns or more. The gates now settle at 0.03 to 0.06 V.
+
+## A gate-sensing gates_low was too slow
+- Symptom: the first gates_low compared the six gate nodes with a threshold device against a
+  leakage-copy pull-up. At the gate levels that the spike allows it ran on nA into about
+  20 fF, took 1 to 3 us, and never switched at ss_cold.
+- Cause: the trip sat in deep subthreshold.
+- Fix: gates_low is taken from the enable ramp near its top, where the widened sinks hold the
+  gates low, and cleared by the bias enable. The bias bench shows the current a side at the
+  flag's rise at every corner (row gates_low_current).
+
+## Bias bench with a running 50 MHz clock
+- Symptom: a six-phase 50 MHz clock through the whole bias bench cost 14.4 CPU minutes a
+  corner.
+- Cause: about 35 time points a clock edge over 20 us.
+- Fix: P0 alone runs at 50 MHz around each stop and restart, and a 2.5 MHz clock keeps the
+  detector released in between. The bench takes under 0.5 CPU minutes a corner.
+
+## Spectrum benches ring the drains during their settling
+- Symptom: in the enable bench's first running window, started like the spectrum benches by a
+  RST preset, the drains rang to 3.6 V at tt in the first 10 ns.
+- Cause: from that operating point every switch opens for about three clocks while the chokes
+  carry their running current.
+- Fix: the enable windows hold the ring, the synchronisers and the pre-driver latches by
+  `.ic`. The spectrum benches record from 50 or 70 ns, after this has died away, so their
+  figures are not touched. Device stress is read over the record only.
+
+## An .ic on a resistor midpoint under KLU
+- Symptom: a window's transient stopped with "KLU mode cannot create a new element" and then
+  "out of memory".
+- Cause: an `.ic` on a net that joins only rppd resistors (bias_gen's target_a to target_c).
+- Fix: the enable bench leaves such nets to the operating point.
