@@ -41,6 +41,13 @@ VRST rst_source 0 PWL(0 0 5n 0 5.125n {late*vdd} {trstfall-62.5p} {late*vdd} {tr
 .ic v(xlo.s1)=0 v(xlo.s1b)={vdd} v(xlo.s2)=0 v(xlo.s2b)={vdd} v(xlo.pre)=0 v(xlo.preb)={vdd}
 .ic v(xlo.e1)={vdd} v(xlo.e1b)=0 v(xlo.e2)={vdd} v(xlo.e2b)=0
 .ic v(xd0.en)={vdd} v(xd1.en)={vdd} v(xd2.en)={vdd} v(xd3.en)={vdd} v(xd4.en)={vdd} v(xd5.en)={vdd}
+* controller in its state with EN high: both latches of every flop, as it holds them while the clock is stopped
+.ic v(xctrl.xen_meta.net5)={vdd} v(xctrl.xen_meta.net4)={vdd} v(xctrl.xen_meta.net2)=0 v(xctrl.xen_meta.net1)=0 v(xctrl.xen_meta.net6)=0
+.ic v(xctrl.xen_sync.net5)={vdd} v(xctrl.xen_sync.net4)={vdd} v(xctrl.xen_sync.net2)=0 v(xctrl.xen_sync.net1)=0 v(xctrl.xen_sync.net6)=0
+.ic v(xctrl.xflag_meta.net5)=0 v(xctrl.xflag_meta.net4)=0 v(xctrl.xflag_meta.net2)={vdd} v(xctrl.xflag_meta.net1)={vdd} v(xctrl.xflag_meta.net6)={vdd}
+.ic v(xctrl.xflag_mid.net5)=0 v(xctrl.xflag_mid.net4)=0 v(xctrl.xflag_mid.net2)={vdd} v(xctrl.xflag_mid.net1)={vdd} v(xctrl.xflag_mid.net6)={vdd}
+.ic v(xctrl.xflag_sync.net5)=0 v(xctrl.xflag_sync.net4)=0 v(xctrl.xflag_sync.net2)={vdd} v(xctrl.xflag_sync.net1)={vdd} v(xctrl.xflag_sync.net6)={vdd}
+.ic v(xctrl.xdrv_en_b.net5)=0 v(xctrl.xdrv_en_b.net4)=0 v(xctrl.xdrv_en_b.net2)={vdd} v(xctrl.xdrv_en_b.net1)={vdd} v(xctrl.xdrv_en_b.net6)={vdd}
 
 .save v(clkp) v(rst) v(vdd) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
 .tran 2p {tstop} 0 {tmax}

@@ -53,11 +53,11 @@ RAMPING = {"en_meta": 0, "en_sync": 0, "flag_meta": 0, "flag_mid": 0, "flag_sync
 # P0's rise at the first clock edge, so the controller acts within 1 ns, and at theta 0 its
 # two paths draw no differential current.
 WINDOWS = (
-    Window("running", 50e6, 40e-9, "running", RUNNING, 1),
+    Window("running", 50e6, 30e-9, "running", RUNNING, 1),
     Window("en_off_50m", 50e6, 34e-9, "off_edge", BEFORE_DRV_OFF, 0, rst=((19e-9, 20e-9),), pulses=True),
     Window("en_off_500m", 500e6, 8e-9, "off_edge", BEFORE_DRV_OFF, 0, pulses=True),
     Window("en_on", 50e6, 22e-9, "off", BEFORE_DRV_ON, 1, pulses=True),
-    Window("rst_ramp", 50e6, 24e-9, "mid_ramp", RAMPING, 0, rst=((1e-9, 2e-9), (5e-9, 8e-9)), holds_drv_en=True),
+    Window("rst_ramp", 50e6, 16e-9, "mid_ramp", RAMPING, 0, rst=((1e-9, 2e-9), (5e-9, 8e-9)), holds_drv_en=True),
     Window("clock_restart", 50e6, 15e-9, "stopped", RUNNING, 1, clock=2e-9),
     Window("late_clock", 50e6, 15e-9, "powerup", RUNNING, 1, ring="111000", clock=2e-9),
     Window("rst_peak", 50e6, 20e-9, "running", RUNNING, 1, lo_per_bb=320, rst=((1e-9, 4e-9),)),

@@ -107,10 +107,27 @@ def write_spice(netlist, stdcell_spice, output):
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise NetlistError(f"yosys failed:\n{result.stderr.strip()}")
-        spice = (work / "out.spice").read_text()
+        spice = name_flops((work / "out.spice").read_text())
     check(spice, cells)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(spice)
+
+
+def name_flops(spice):
+    """Each flop instance renamed after the register net on its Q, so that a deck can set its
+    latches by .ic (xctrl.xen_sync.net5); Yosys numbers instances in an order that a new
+    synthesis may change."""
+    lines, names = [], set()
+    for line in spice.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[-1].startswith("sg13g2_dfrbpq"):
+            name = "X" + words[1]
+            if name in names:
+                raise NetlistError(f"two flops drive {words[1]}")
+            names.add(name)
+            line = " ".join([name, *words[1:]])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def check(spice, cells):

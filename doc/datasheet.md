@@ -7,7 +7,8 @@ open-drain output pair delivers about +1.3 dBm at fLO + fBB into 100 ohm differe
 a balanced baseband, cancel every LO-harmonic product below 5fLO - fBB, so the output needs no
 band filter. There is no trim or calibration. The path array with its final LO inverters is
 drawn as a common-centroid array of 18 slices, 120.0 x 65.4 um. The combiner, bias generator,
-LO generator and LO pre-drivers are schematics.
+LO generator, LO pre-drivers, clock monitor and gates_low flag are schematics, and the enable
+controller is a routed standard-cell block simulated at transistor level.
 
 ## Pins
 
@@ -18,13 +19,26 @@ LO generator and LO pre-drivers are schematics.
 | BBIP, BBIN | input | 0.6 V common mode, 0.2 V peak a leg | In-phase baseband, differential, up to 50 MHz. |
 | BBQP, BBQN | input | 0.6 V common mode, 0.2 V peak a leg | Quadrature baseband, differential. Q = A sin(wBB t) against I = A cos(wBB t) gives the tone at fLO + fBB. |
 | CLKP, CLKN | input | CMOS, 0 V to VDD | Complementary clock at 6 fLO, 30 ps edges. |
-| RST | input | CMOS | Reset, active high, asynchronous to the clock and synchronised inside. On release the LO ring is preset to its 110000 state. |
-| EN | input | CMOS | Enable, active high. When EN falls, the gate bias ramps down first and the LO drivers stop after it. When EN rises, both start. |
+| RST | input | CMOS | Reset, active high, asynchronous. It enables the LO drivers at once and restarts the EN-off sequence. The LO ring runs while RST is high and is preset to its 110000 state for one clock after RST falls. |
+| EN | input | CMOS | Enable, active high, synchronised to P0 inside. When EN falls, the gate bias ramps down first and the LO drivers stop after it. When EN rises, both start. |
 | OUTP, OUTN | output | open drain, swings above VDD | Differential RF output. Each drain is fed from VDD by an external choke, with 100 ohm between the two. |
 
-Note that the sign-off run below simulates a netlist in which EN drives the bias enable and the
-LO generator's enable directly. The controller that sequences EN off (`pohx6_ctrl`) is not in
-that run, and its own figures are pending.
+## Enable, reset and clock loss
+
+An on-chip controller (`pohx6_ctrl`, sg13g2 standard cells clocked by the LO phase P0)
+sequences the enable, so the output chokes' current never stops abruptly.
+
+| Event | What happens |
+|---|---|
+| EN falls | Two LO periods later the gate bias starts to ramp down (200 ns or more). When the ramp is near its top, the gates are at their off level, and three LO periods later the LO drivers stop, each after a whole pulse. |
+| EN rises | Two LO periods later the bias starts (within 2 us) and one period after that the LO drivers start. |
+| RST | Asynchronous, active high. It enables the LO drivers at once and restarts the EN-off sequence, and never gates the bias. The LO ring keeps running while RST is high and is preset to its 110000 state for one clock after RST falls. |
+| Clock stopped | A clock-loss detector turns the bias off after 0.4 to 1.04 us, so the gates ramp down with the ring held in its last state. It releases within 1 ns of the clock's first edges. |
+| Power-up without a clock | The detector powers up tripped, so the bias stays off until the clock runs. |
+
+EN must be held for at least two LO periods to be seen. The EN synchroniser has no reset, so
+after power-up it takes two LO periods to follow EN. The LO ring runs while RST is high, so
+this has happened by the time RST falls.
 
 ## Operating conditions
 

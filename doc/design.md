@@ -229,6 +229,13 @@ RST pulses for 1 ns at the start, and the record is one baseband period from 50 
 grid (5 ps at 50 MHz) from `linearize`. The choke's differential mode (1 uH into the 50 ohm
 half-load, 20 ns) sets the settling.
 
+The ring's preset at the start opens every switch for about three clocks while the chokes
+carry their running current, so the drains ring to about 3.6 V at tt in the first 10 ns (a development
+run of the enable bench, 2026-12-21). This lies inside the settling time and outside every record,
+drain_peak_v and the stress figures included. The spec500 deck runs the controller's netlist
+(`benches/dut_ctrl.inc`); the others run `pohx6_analog` with its enables on EN
+(`benches/dut_held.inc`). Both hold the clock-loss integrators at 0 V for the operating point.
+
 Settling was shown with `make settling` (two consecutive periods, tt, extracted core,
 `signoff sim`, 2026-12-20): the periods differ by at most -65.0 dBc at 500 MHz and -65.2 dBc at
 50 MHz, relative to the wanted tone, over bins 0 to 144. The 50 MHz benches record from 70 ns.
@@ -336,6 +343,41 @@ The gate DC overshoots by 0.5 to 1.9 % when the bias starts, which is the bias l
 settling (bias_stability holds it to 10 %). The rows gates_low_current, clock_loss_trip,
 clock_loss_release, gate_restart_overshoot and bias_off_without_clock hold these figures at
 every corner.
+
+## Enable bench
+
+The enable bench (`measure/enable_bench.py`, a command bench at every corner) runs the whole IP
+with the controller's gate-level netlist in short windows, one event each. A window starts from
+`.ic` on every bias_gen node, the gates, the enable ramp and the detector's integrators, taken
+from a clockless run of the bias circuit (`benches/enable_state.inc`) at the instant the event
+needs, and on the controller's registers (both latches of each flop), the ring, the
+synchronisers and the pre-driver latches. Every `.ic` node is read back at t = 0 and the bench
+fails on a miss. The windows are kept short because a whole-IP window at 50 MHz costs about 1.5
+CPU s a nanosecond.
+
+| Window | fLO | Start | Event | Length |
+|---|---|---|---|---|
+| running | 50 MHz | running | none: the reference peak | 30 ns |
+| en_off_50m | 50 MHz | gates_low passed, flags set, drv_en high | drv_en falls at the first P0 edge; RST at 19 ns restarts the drivers | 34 ns |
+| en_off_500m | 500 MHz | the same | drv_en falls | 8 ns |
+| en_on | 50 MHz | off: gates low, drv_en low | drv_en rises | 22 ns |
+| rst_ramp | 50 MHz | half-way down the EN-off ramp | RST pulses at 1 and 5 ns; drv_en must stay high | 16 ns |
+| clock_restart | 50 MHz | 10 us clock stop, detector tripped | clock starts at 2 ns | 15 ns |
+| late_clock | 50 MHz | power-up with no clock, ring 111000, en_sync high | clock starts at 2 ns | 15 ns |
+| rst_peak | 50 MHz | running, fBB = fLO/320, I at its peak | RST from 1 to 4 ns, then the one-clock preset | 20 ns |
+
+The row enable_drain_peak holds every window's drain peak to at most 50 mV over the running
+window's. That reference starts from the same `.ic` as the others and is 27 mV higher than
+spec50's drain_peak_v at tt (1.604 against 1.577 V), so each window's peak is also given against
+spec50's below. The row enable_whole_pulses holds the shortest pulse at the core's six LO
+inputs in the EN-off and EN-on windows to at least 0.9 of a third of the LO period.
+
+At 500 MHz and tt the last pulse of phase 5 before the drivers stop is 0.914 of its width: it
+starts 67 ps late. The likely cause, not traced in a run, is that lo_gen changes ENF half a
+fast clock (167 ps at 3 GHz) away from the ring's edges, which leaves the pre-driver's enable
+latch little time before its phase rises. The pulse is still whole and full-swing, and the
+gates are at their off level by then. At the other corners the shortest pulse is 0.98 to 1.00
+(development runs, 2026-12-21).
 
 ## Model
 

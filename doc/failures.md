@@ -407,3 +407,12 @@ simulations at tt unless stated.
   "out of memory".
 - Cause: an `.ic` on a net that joins only rppd resistors (bias_gen's target_a to target_c).
 - Fix: the enable bench leaves such nets to the operating point.
+
+## Last LO pulse 9 % short at an EN-off edge, 500 MHz
+- Symptom: in the enable bench's en_off_500m window at tt, the last pulse of phase 5 before
+  the drivers stop was 0.914 of a third of the LO period, starting 67 ps late (development
+  run, 2026-12-21). At the other corners the shortest pulse was 0.98 to 1.00.
+- Cause: not traced in a run. ENF changes half a fast clock from the ring's edges, which
+  leaves the pre-driver's enable latch little time before its own phase rises at 3 GHz.
+- Fix: none yet. The pulse is whole and full-swing, the gates are at their off level when it
+  comes, and the row enable_whole_pulses (at least 0.9) holds it at every corner.
