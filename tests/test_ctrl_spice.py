@@ -35,3 +35,20 @@ def test_wrong_ports_fail():
 def test_cell_without_supplies_fails():
     with pytest.raises(NetlistError, match="VDD VSS"):
         ctrl_spice.cell_ports(".subckt sg13g2_inv_1 Y A VSS VDD\n.ends\n")
+
+
+def test_flops_named_after_their_registers():
+    spice = ("X3 en_meta clk net2 net VDD VSS sg13g2_dfrbpq_1\n"
+             "X4 net6 drv_en_b VDD VSS sg13g2_inv_4\n"
+             "X5 drv_en_b clk _05_ _04_ VDD VSS sg13g2_dfrbpq_1\n")
+    lines = ctrl_spice.name_flops(spice).splitlines()
+    assert lines == ["Xen_meta en_meta clk net2 net VDD VSS sg13g2_dfrbpq_1",
+                     "X4 net6 drv_en_b VDD VSS sg13g2_inv_4",
+                     "Xdrv_en_b drv_en_b clk _05_ _04_ VDD VSS sg13g2_dfrbpq_1"]
+
+
+def test_two_flops_on_one_net_fail():
+    spice = ("X1 flag clk a r VDD VSS sg13g2_dfrbpq_1\n"
+             "X2 flag clk b r VDD VSS sg13g2_dfrbpq_1\n")
+    with pytest.raises(NetlistError):
+        ctrl_spice.name_flops(spice)
