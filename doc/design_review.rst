@@ -401,6 +401,13 @@ found on the way (M1, M2).
      - ``make settling`` on the extracted core, tt
      - -65.0 dBc at 500 MHz (from 50 ns) and -65.2 dBc at 50 MHz (from 70 ns), 2026-12-20; fixed
 
+   * - M3
+     - With clock_monitor and gates_low in the netlist every device draws a new mismatch sample, and two samples' images nearly cancel (-70.6 and -68.4 dBc); the model misses them by 3.9 and 4.4 dB
+     - medium
+     - None yet: the model's error phasor is about -72 to -76 dBc; the switch-gate edges of each slice's own final inverter are the first candidate
+     - ``mc``, 8 samples, row model_agreement
+     - 0.13 to 1.91 dB in six samples, 3.86 and 4.36 dB in samples 1 and 2, sign-off run of 3943967 (2026-12-21); open, listed in ``signoff/pending``
+
 
 The controller, the clock-loss detector and the enable bench
 ------------------------------------------------------------
@@ -434,7 +441,7 @@ that plan, who worked cases by hand and in small ngspice decks (K1 to K6). Figur
      - medium
      - The smallest flag controller: six flops, 23 cells, 262 transistors after the flow. Its netlist runs in spec500, lostart, lostart39, ringrec and the enable bench; where EN is high for a whole run (spec50, spec1g, mc and the make targets) the benches run ``pohx6_analog`` with drv_en and bias_en on the EN pin
      - spec500 at every corner with the netlist; ``doc/ci-minutes.md``
-     - spec500 at tt took 12.3 CPU minutes with the controller against 8.3 without (development run); the CI-minutes table is rebuilt from the sign-off run; fixed, the cost is recorded
+     - spec500 took 50.8 CPU minutes over the four corners in the sign-off run of fe48456 against 31.6 without the controller (a216fb1); the sign-off run of 3943967 took 373 CPU minutes and 62 minutes on 8 cores in all (``doc/ci-minutes.md``); open, over the 150 CPU-minute plan, listed (ci_cpu_minutes)
 
    * - F3
      - With the flag, a reset while the gates are still low ends the restarted EN-off sequence before EN is seen, and pulses resume at clocks 14 to 20
@@ -476,7 +483,7 @@ that plan, who worked cases by hand and in small ngspice decks (K1 to K6). Figur
      - medium
      - Windows of 8 to 40 ns started by ``.ic`` on the bias nodes, the controller's latches, the ring and the synchronisers; the bias states come from clockless runs of the bias circuit (10 s); events with one start state share a window
      - ``enable`` CPU figures at every corner; ``doc/ci-minutes.md``
-     - 326 CPU s at tt (development run); the four corners come to about 22 CPU minutes; open, 2 minutes over the aim
+     - 25.0 CPU minutes over the four corners in the sign-off run of 3943967; open, 5 minutes over the aim, listed under ci_cpu_minutes
 
    * - K6
      - A preset into 011000 gives the controller's clock a 167 ps low phase at fLO 1 GHz, against the slow Liberty's 0.214 ns minimum pulse; drv_en rises three clocks after EN, not two; bias_en is unknown until two clocks have passed

@@ -29,47 +29,68 @@ circuit serves many bands with no filter and no trim.
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/pohx6.toml` and
-`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of a216fb1, 2026-12-20 (SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core; 246 CPU minutes, 41 minutes on 8 cores, `doc/ci-minutes.md`; the same figures as the run of 8e3edab),
-fBB = fLO/32, one baseband period. Source: "extracted" rows simulate the drawn path array's
-C-only extraction with the other blocks as schematics; "schematic" rows simulate transistors
-with estimated wire loads only.
+`signoff run signoff/pu_core.toml` made by `.ci/run` on a clean clone of 3943967, 2026-12-21
+(SIGNOFF OPEN for pohx6, every open item on the pending list; SIGNOFF PASS for pu_core;
+373 CPU minutes, 62 minutes on 8 cores, `doc/ci-minutes.md`), fBB = fLO/32, one baseband
+period. Source: "extracted" rows simulate the drawn path array's C-only extraction with the
+other blocks as schematics; "schematic" rows simulate transistors with estimated wire loads only.
+spec500, lostart, ringrec and the enable bench run the controller's routed netlist on the kit's
+standard-cell transistors; the benches with EN high throughout run the analog top with its
+enables on EN. The datasheet (`doc/datasheet.md`) gives the same figures with their conditions.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.28 | -0.90 | -0.54 | +2.69 | extracted | spec500 |
-| spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -50.2 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
+| wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.28 | -0.90 | -0.53 | +2.70 | extracted | spec500 |
+| spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -50.1 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
 | spur_50m: the same at fLO 50 MHz | <= -35 dBc | -48.0 | -54.6 | -42.0 | -45.0 | extracted | spec50 |
-| spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -40.6 (samples -46.7 to -40.6) | | | | extracted core | mc |
-| power: supply power, fLO 500 MHz | <= 40 mW (tt) | 38.3 | 30.7 | 22.9 | 44.9 | extracted | spec500 |
+| spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -39.6 (samples -47.8 to -39.6) | | | | extracted core | mc |
+| power: supply power, fLO 500 MHz, with the controller | <= 40 mW (tt) | 38.5 |  |  |  | extracted | spec500 |
 | lo_startup: cycles, RST released at 0.1, 0.5, 0.9 of a clock | <= 10 | 3 | 6 | 6 | 3 | schematic | lostart |
-| function_tt: the whole circuit at tt | >= -4 dBm | +1.28 | | | | extracted | spec500 |
-| bias_startup: settling after supply ramp and EN | <= 2 us | 0.95 | 1.18 | 0.97 | 1.00 | schematic | bias |
-| bias_stability: overshoot of the loop's control node | <= 10 % | 1.76 | 0.89 | 1.60 | 1.62 | schematic | bias |
-| model_agreement: the model's image against the transistors', 8 samples, worst | <= 2 dB | 1.84 (samples 0.21 to 1.84) | | | | model on the extracted core's mismatch run | mc |
-| logic_bench, logic_reset, flow_* | | not built | | | | | |
-| spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | +27.3 | +41.1 | +40.9 | -48.2 | extracted | spec1g |
+| function_tt: the whole circuit at tt | >= -4 dBm | +1.28 |  |  |  | extracted | spec500 |
+| bias_startup: settling after supply ramp and EN | <= 2 us | 1.06 | 1.19 | 1.25 | 1.37 | schematic | bias |
+| bias_stability: overshoot of the loop's control node | <= 10 % | 1.63 | 0.79 | 1.54 | 1.57 | schematic | bias |
+| model_agreement: the model's image against the transistors', 8 samples, worst | <= 2 dB | 4.36 (samples 0.13 to 4.36) | | | | model on the extracted core's mismatch run | mc |
+| logic_bench: failed checks | 0 | 0 |  |  |  | RTL in Icarus | logic |
+| logic_reset: outputs unknown after reset | 0 | 0 |  |  |  | RTL in Icarus | logic |
+| flow_violations: routing, placement, antenna, slew, capacitance, fanout | 0 | 0 |  |  |  | routed layout | flow |
+| flow_setup: worst setup slack, slow and fast, 5 % derate, 1.0 ns | >= 0 ns | 0.303 |  |  |  | routed layout | flow |
+| flow_hold: worst hold slack | >= 0 ns | 0.124 |  |  |  | routed layout | flow |
+| spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | 27.3 | 41.1 | 40.9 | -48.2 | extracted | spec1g |
 | lo_margin (project, pending): cycles with a 3.9 GHz clock | <= 10 | 3 | 999 | 999 | 3 | schematic | lostart39 |
 | ring_recovery (project): forced states and late clock, worst | <= 10 | 5 | 6 | 6 | 5 | schematic | ringrec |
 | combiner_image (project): combiner image sequence | <= -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
-| model_wanted_500m (project): the model's wanted tone, switching bench's series | >= -4 dBm | +1.54 | -0.09 | -0.09 | +2.91 | model on transistor figures | model |
+| model_wanted_500m (project): the model's wanted tone | >= -4 dBm | +1.55 | -0.09 | -0.08 | +2.92 | model on transistor figures | model |
 | combiner_model_image (project): the model's image fed the combiner's node gains | <= -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
-| core_skew (project, pu_core): LO arrival spread at the switch gates | <= 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
+| enable_drain_peak (project): drain peak of every EN, RST and clock window over the running peak | <= 50 mV | -5.3 | -0.3 | 0.4 | -5.6 | extracted core, controller at transistor level | enable |
+| enable_whole_pulses (project): shortest LO pulse at an enable edge, share of a third of a period | >= 0.9 | 0.914 | 0.987 | 0.981 | 1.001 | extracted core, controller at transistor level | enable |
+| gates_low_current (project): path current a side at the gate peak when gates_low rises | <= 0.1 mA | 0.020 | 0.058 | 0.001 | 0.005 | schematic | bias |
+| clock_loss_trip (project): detector trip, clock stopped low and high | 100 to 2000 ns | 643 / 637 | 1037 / 1037 | 703 / 703 | 406 / 397 | schematic | bias |
+| clock_loss_release (project): detector release after a restart | <= 10 ns | 0.55 / 0.48 | 0.90 / 0.75 | 0.90 / 0.75 | 0.38 / 0.33 | schematic | bias |
+| gate_restart_overshoot (project): gate DC overshoot on EN rising and on a clock restart | <= 10 % | 0.59 / 0.58 | 0.56 / 0.50 | 1.89 / 1.86 | 0.98 / 0.96 | schematic | bias |
+| bias_off_without_clock (project): gate DC after a power-up with no clock | <= 0.1 V | 0.040 | 0.061 | 0.039 | 0.028 | schematic | bias |
 
-Other figures of the same run at tt, 500 MHz: image -62.9 dBc, LO feedthrough -86.4 dBc, drain
+Other figures of the same run at tt, 500 MHz: image -62.2 dBc, LO feedthrough -86.4 dBc, drain
 peak 1.47 V (1.64 V at ff_cold, 1.76 V at ff_cold and 50 MHz; the kit's process specification
-states the thin-oxide MOS to 1.65 V, so the 50 MHz figure is listed in `signoff/pending`). From
-lostart: LO duty 33.45 to 33.47 % and skew 1.1 ps at tt (32.84 to 33.10 % at ss_cold, 6.8 ps at
+states the thin-oxide MOS to 1.65 V, so the 50 MHz figure is listed in `signoff/pending`). The
+power row holds at tt only (38.5 mW with the controller, its clock monitor and gates_low, against
+38.3 mW without them); at ff_cold spec500 draws 45.1 mW. From lostart, with the controller in
+place: LO duty 33.43 to 33.45 % and skew 1.1 ps at tt (32.80 to 33.06 % at ss_cold, 6.8 ps at
 ss_hot), pre-driver edges 31 ps at tt, 46 ps at ss_hot and 23 ps at ff_cold (10 to 90 %). The
 duty comes from a flop output trimmed at tt by a skewed buffer; three formers that set it by
 edges of one polarity moved it over the corners more than the buffer does and are recorded in
-`doc/attempts/` (lo_duty-1 to lo_duty-3). The
-power row holds at tt only; the other corners are shown for reference. In the mismatch run the
-worst product of five samples in eight is the LO feedthrough (-40.6 to -53.5 dBc over the
-samples), and the image lies between -41.9 and -56.1 dBc. The bias generator's injection floor
-(design notes, Bias generator) cost about 2.5 dB of that mismatch figure and 0.9 mW at tt, and
-keeps the bias loop's gain at 18 dB or more at the crossed corners.
+`doc/attempts/` (lo_duty-1 to lo_duty-3). In the mismatch run the worst product lies between
+-47.8 and -39.6 dBc over the samples, the image between -44.7 and -70.6 dBc and the LO
+feedthrough between -42.2 and -61.9 dBc. The new blocks changed every sample's draws, and two
+samples now sit near the image's cancellation, where the model misses by 3.9 and 4.4 dB, so
+model_agreement stands in `signoff/pending` (design notes, Mismatch fit and the agreement row).
 
-The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.2 and -43.7 dBc). The
+The controller's figures: the Icarus bench ran 45,564 checks with no failure and the reset test
+32,188 with no unknown output; the flow routed it with no violation and 0.303 ns of setup and 0.124 ns
+of hold slack at 1.0 ns over the slow and fast corners with a 5 % derate. In the enable bench
+every EN, RST and clock window stayed 0.3 to 467 mV under the running drain peak except the RST
+release at a baseband peak, which came within 0.4 mV of it (ss_cold).
+
+The worst product at tt and ss_cold is 3fLO + 3fBB at 1546.9 MHz (-50.1 and -43.7 dBc). The
 six paths' even-order common-mode current ripples the drains' common mode, which the 100 ohm
 load leaves open, and that ripple with the differential swing acts back on the conducting
 devices. The multipath model carries no drain term and leaves this product out; terminating

@@ -66,43 +66,53 @@ leaves a value open.
 ## Performance
 
 Unless a row says otherwise, the figures come from the sign-off run `.ci/run` on a clean clone
-of a216fb1 (2026-12-21), that is `signoff run signoff/pohx6.toml` (SIGNOFF OPEN) and
+of 3943967 (2026-12-21), that is `signoff run signoff/pohx6.toml` (SIGNOFF OPEN) and
 `signoff run signoff/pu_core.toml` (SIGNOFF PASS). Sources:
 
 - extracted: the drawn path array's C-only extraction, with the other blocks as schematics.
 - schematic: transistors with estimated wire loads only.
 - model: the multipath model, fed parameters from block benches of the same corner.
+- RTL in Icarus and routed layout: the controller's logic bench and its OpenROAD flow.
 
 The sign-off tool reports these rows as "met on the schematic" because the configuration's top
-is not drawn. The path array inside it is the extraction.
+is not drawn. The path array inside it is the extraction. spec500, lostart, ringrec and the
+enable bench run the controller's routed netlist at transistor level. spec50, spec1g and the
+mismatch run hold EN high throughout, so they run the analog top with its enables on EN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Wanted tone at fLO + fBB, fLO 500 MHz (wanted_500m) | at least -4 dBm | +1.28 | -0.90 | -0.54 | +2.69 | extracted | spec500 |
-| Worst product DC to 4.5 fLO, fLO 500 MHz (spur_500m) | at most -35 dBc | -50.2 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
-| Worst product DC to 4.5 fLO, fLO 50 MHz (spur_50m) | at most -35 dBc | -48.0 | -54.6 | -42.0 | -45.0 | extracted | spec50 |
-| Worst product over 8 fixed-seed mismatch samples (spur_mismatch) | at most -30 dBc | -40.6 (samples -46.7 to -40.6) | | | | extracted | mc |
-| Supply power, fLO 500 MHz (power) | at most 40 mW at tt | 38.3 | 30.7 | 22.9 | 44.9 | extracted | spec500 |
-| LO start-up, RST released at 0.1, 0.5 and 0.9 of a clock (lo_startup) | at most 10 cycles | 3 | 6 | 6 | 3 | schematic | lostart |
-| Model's image against the transistors', worst of 8 samples (model_agreement) | at most 2 dB | 1.85 (samples 0.21 to 1.85) | | | | model on the extracted mismatch run | mc |
-| Whole circuit at tt (function_tt) | at least -4 dBm | +1.28 | | | | extracted | spec500 |
-| Bias settling after supply ramp and EN (bias_startup) | at most 2 us | 0.95 | 1.18 | 0.97 | 1.00 | schematic | bias |
-| Bias loop overshoot (bias_stability) | at most 10 % | 1.76 | 0.89 | 1.60 | 1.62 | schematic | bias |
-| Worst product at fLO 1 GHz (spur_1g, stretch, not met) | at most -35 dBc | +27.3 | +41.1 | +40.9 | -48.2 | extracted | spec1g |
-| Ring recovery from forced states and a late clock, worst case (ring_recovery) | at most 10 cycles | 5 | 6 | 6 | 5 | schematic | ringrec |
-| LO start-up with a 3.9 GHz clock (lo_margin, not met) | at most 10 cycles | 3 | 999 | 999 | 3 | schematic | lostart39 |
-| Combiner image sequence (combiner_image) | at most -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
-| The model's wanted tone, switching bench's series (model_wanted_500m) | at least -4 dBm | +1.54 | -0.09 | -0.09 | +2.91 | model on transistor figures | model |
-| The model's image fed the combiner's node gains (combiner_model_image) | at most -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
-| LO arrival spread at the switch gates (core_skew, pu_core run) | at most 2 ps | 0.025 | 0.039 | 0.038 | 0.016 | extracted | core_skew |
-| Controller bench, failed checks (logic_bench) | 0 | pending, not yet run | | | | | |
-| Controller outputs unknown after reset in Icarus (logic_reset) | 0 | pending, not yet run | | | | | |
-| Controller flow: violations, setup and hold slack (flow_violations, flow_setup, flow_hold) | 0 violations, slack at least 0 | pending, not yet run | | | | | |
-| Supply power with the controller, fLO 500 MHz | at most 40 mW at tt | pending, not yet run | | | | | |
-| Drain peak during the enable sequence (enable bench) | | pending, not yet run | | | | | |
+| wanted_500m: wanted tone, fLO 500 MHz | >= -4 dBm | +1.28 | -0.90 | -0.53 | +2.70 | extracted | spec500 |
+| spur_500m: worst product DC to 4.5 fLO | <= -35 dBc | -50.1 | -51.1 | -43.7 | -47.6 | extracted | spec500 |
+| spur_50m: the same at fLO 50 MHz | <= -35 dBc | -48.0 | -54.6 | -42.0 | -45.0 | extracted | spec50 |
+| spur_mismatch: 8 fixed-seed samples, worst | <= -30 dBc | -39.6 (samples -47.8 to -39.6) | | | | extracted core | mc |
+| power: supply power, fLO 500 MHz, with the controller | <= 40 mW (tt) | 38.5 |  |  |  | extracted | spec500 |
+| lo_startup: cycles, RST released at 0.1, 0.5, 0.9 of a clock | <= 10 | 3 | 6 | 6 | 3 | schematic | lostart |
+| function_tt: the whole circuit at tt | >= -4 dBm | +1.28 |  |  |  | extracted | spec500 |
+| bias_startup: settling after supply ramp and EN | <= 2 us | 1.06 | 1.19 | 1.25 | 1.37 | schematic | bias |
+| bias_stability: overshoot of the loop's control node | <= 10 % | 1.63 | 0.79 | 1.54 | 1.57 | schematic | bias |
+| model_agreement: the model's image against the transistors', 8 samples, worst | <= 2 dB | 4.36 (samples 0.13 to 4.36) | | | | model on the extracted core's mismatch run | mc |
+| logic_bench: failed checks | 0 | 0 |  |  |  | RTL in Icarus | logic |
+| logic_reset: outputs unknown after reset | 0 | 0 |  |  |  | RTL in Icarus | logic |
+| flow_violations: routing, placement, antenna, slew, capacitance, fanout | 0 | 0 |  |  |  | routed layout | flow |
+| flow_setup: worst setup slack, slow and fast, 5 % derate, 1.0 ns | >= 0 ns | 0.303 |  |  |  | routed layout | flow |
+| flow_hold: worst hold slack | >= 0 ns | 0.124 |  |  |  | routed layout | flow |
+| spur_1g (stretch): worst product at fLO 1 GHz | <= -35 dBc | 27.3 | 41.1 | 40.9 | -48.2 | extracted | spec1g |
+| lo_margin (project, pending): cycles with a 3.9 GHz clock | <= 10 | 3 | 999 | 999 | 3 | schematic | lostart39 |
+| ring_recovery (project): forced states and late clock, worst | <= 10 | 5 | 6 | 6 | 5 | schematic | ringrec |
+| combiner_image (project): combiner image sequence | <= -60 dBc | -65.5 | -64.3 | -64.9 | -65.1 | schematic | combiner |
+| model_wanted_500m (project): the model's wanted tone | >= -4 dBm | +1.55 | -0.09 | -0.08 | +2.92 | model on transistor figures | model |
+| combiner_model_image (project): the model's image fed the combiner's node gains | <= -60 dBc | -65.5 | -64.2 | -64.9 | -65.1 | model on schematic figures | combmodel |
+| enable_drain_peak (project): drain peak of every EN, RST and clock window over the running peak | <= 50 mV | -5.3 | -0.3 | 0.4 | -5.6 | extracted core, controller at transistor level | enable |
+| enable_whole_pulses (project): shortest LO pulse at an enable edge, share of a third of a period | >= 0.9 | 0.914 | 0.987 | 0.981 | 1.001 | extracted core, controller at transistor level | enable |
+| gates_low_current (project): path current a side at the gate peak when gates_low rises | <= 0.1 mA | 0.020 | 0.058 | 0.001 | 0.005 | schematic | bias |
+| clock_loss_trip (project): detector trip, clock stopped low and high | 100 to 2000 ns | 643 / 637 | 1037 / 1037 | 703 / 703 | 406 / 397 | schematic | bias |
+| clock_loss_release (project): detector release after a restart | <= 10 ns | 0.55 / 0.48 | 0.90 / 0.75 | 0.90 / 0.75 | 0.38 / 0.33 | schematic | bias |
+| gate_restart_overshoot (project): gate DC overshoot on EN rising and on a clock restart | <= 10 % | 0.59 / 0.58 | 0.56 / 0.50 | 1.89 / 1.86 | 0.98 / 0.96 | schematic | bias |
+| bias_off_without_clock (project): gate DC after a power-up with no clock | <= 0.1 V | 0.040 | 0.061 | 0.039 | 0.028 | schematic | bias |
 
-A value of 999 cycles means that no correct pattern was held. The power limit applies at tt only,
-and the other corners are listed for reference. The 1 GHz stretch row needs a 6 GHz clock, at
+A value of 999 cycles means that no correct pattern was held. The power limit applies at tt only.
+Where a bench prints several values under a row (the enable bench's windows, the detector's two
+stops), the table gives the worst, or both values separated by a slash. The 1 GHz stretch row needs a 6 GHz clock, at
 which the LO ring holds its pattern only at ff_cold. With a 3.9 GHz clock the ring holds its
 pattern at tt and ff_cold only, and both rows stand in `signoff/pending` with their best figures.
 
@@ -110,15 +120,16 @@ Other figures printed by the spectrum and LO benches of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| Image fLO - fBB, 500 MHz (dBc) | -62.9 | -51.7 | -56.9 | -62.5 | extracted | spec500 |
-| LO feedthrough, 500 MHz (dBc) | -86.4 | -88.1 | -91.7 | -85.1 | extracted | spec500 |
-| Wanted tone, 50 MHz (dBm) | +1.70 | -0.56 | +0.07 | +3.11 | extracted | spec50 |
-| Image fLO - fBB, 50 MHz (dBc) | -73.4 | -68.5 | -73.4 | -71.5 | extracted | spec50 |
-| LO feedthrough, 50 MHz (dBc) | -82.2 | -81.4 | -78.1 | -81.4 | extracted | spec50 |
+| Image fLO - fBB, 500 MHz (dBc) | -62.2 | -51.8 | -56.5 | -62.8 | extracted | spec500 |
+| LO feedthrough, 500 MHz (dBc) | -86.4 | -88.7 | -92.3 | -86.4 | extracted | spec500 |
+| Wanted tone, 50 MHz (dBm) | +1.70 | -0.56 | +0.07 | +3.10 | extracted | spec50 |
+| Image fLO - fBB, 50 MHz (dBc) | -72.9 | -68.5 | -74.0 | -71.6 | extracted | spec50 |
+| LO feedthrough, 50 MHz (dBc) | -82.1 | -81.4 | -78.4 | -81.4 | extracted | spec50 |
 | Supply power, 50 MHz (mW) | 31.5 | 25.8 | 17.9 | 36.1 | extracted | spec50 |
-| LO duty at the pre-driver outputs, 3 GHz clock (%) | 33.45 to 33.47 | 32.97 to 33.38 | 32.84 to 33.10 | 33.50 to 33.54 | schematic | lostart |
-| LO skew over the six phases (ps) | 1.1 | 6.8 | 3.7 | 0.6 | schematic | lostart |
-| Pre-driver edges, fall and rise, 10 to 90 % (ps) | 31.5, 31.3 | 46.2, 45.1 | 42.1, 40.6 | 22.8, 22.5 | schematic | lostart |
+| Supply power, 500 MHz, with the controller (mW) | 38.5 | 30.8 | 23.0 | 45.1 | extracted | spec500 |
+| LO duty at the pre-driver outputs, 3 GHz clock (%) | 33.43 to 33.45 | 32.94 to 33.35 | 32.80 to 33.06 | 33.48 to 33.53 | schematic | lostart |
+| LO skew over the six phases (ps) | 1.1 | 6.8 | 3.7 | 0.5 | schematic | lostart |
+| Pre-driver edges, fall and rise, 10 to 90 % (ps) | 31.5, 31.3 | 46.1, 45.1 | 42.1, 40.5 | 22.9, 22.6 | schematic | lostart |
 | LO generator and pre-driver power, 3 GHz clock (mW) | 3.8, 3.5 | 2.8, 2.8 | 2.9, 2.8 | 5.0, 4.4 | schematic | lostart |
 
 The worst product at tt, ss_cold and ff_cold is 3fLO + 3fBB. It comes from the even-order
@@ -127,8 +138,16 @@ model carries no term for it (design notes, What sets 3fLO+3fBB). Terminating th
 common mode off chip lowered it by 8 dB at tt and 10.4 dB at ss_cold (development runs,
 extracted core, 2026-12-20).
 
-In the mismatch run the LO feedthrough lies between -40.6 and -53.5 dBc over the samples and is
-the worst product in five of the eight. The image lies between -41.9 and -56.1 dBc.
+In the mismatch run the worst product lies between -47.8 and -39.6 dBc over the samples, the
+image between -44.7 and -70.6 dBc and the LO feedthrough between -42.2 and -61.9 dBc. In
+samples 1 and 2 the image nearly cancels (-70.6 and -68.4 dBc) and the model misses it by 3.9
+and 4.4 dB, so model_agreement is not met in this run and stands in `signoff/pending`. The
+other six samples agree within 0.13 to 1.91 dB.
+
+The controller's logic bench ran 45,564 checks with no failure, and its reset test 32,188 with
+no unknown output. The flow routed it with no violation, 0.303 ns of setup slack and 0.124 ns of
+hold slack at a 1.0 ns clock over the slow and fast corners with a 5 % derate. Its routed
+netlist has 23 cells and 262 transistors.
 
 The path array passes DRC in the kit's KLayout deck with no error (density and antenna rules
 not run), and LVS matches 108 devices and 40 ports. Its extraction carries 2274 fF of wiring
@@ -145,8 +164,8 @@ exceeds it by 0.1 V at ff_cold with fLO 50 MHz, so device stress is not met. It 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Against 1.65 V | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Drain peak to ground, 500 MHz | 1.467 V | 1.320 V | 1.304 V | 1.641 V | inside, 9 mV at ff_cold | extracted | spec500, sign-off run |
-| Drain peak to ground, 50 MHz | 1.577 V | 1.375 V | 1.394 V | 1.759 V | over at ff_cold | extracted | spec50, sign-off run |
+| Drain peak to ground, 500 MHz | 1.467 V | 1.324 V | 1.306 V | 1.640 V | inside, 10 mV at ff_cold | extracted | spec500, sign-off run |
+| Drain peak to ground, 50 MHz | 1.576 V | 1.375 V | 1.393 V | 1.758 V | over at ff_cold | extracted | spec50, sign-off run |
 | Transconductor VDS, 50 MHz | | | | 1.748 V | over | extracted | `make stress`, ff_cold, 2026-12-20 |
 | Transconductor VDS, 500 MHz | | | | 1.637 V | inside, 13 mV | extracted | `make stress`, ff_cold, 2026-12-20, before the bias generator's injection floor |
 
@@ -185,7 +204,7 @@ baseband side sets the floor near the carrier, at about -138 dBc/Hz. Both are es
 ## Plots
 
 The output spectrum at fLO 500 MHz and tt, from spec500 in the sign-off run (`make spectrum`
-draws it again). The worst product is 3fLO + 3fBB at -50.2 dBc.
+draws it again). The worst product is 3fLO + 3fBB at -50.1 dBc.
 
 ![500 MHz output spectrum at tt](spectrum500_tt.png)
 
@@ -195,12 +214,12 @@ The worst product is 3fLO + 3fBB at -48.0 dBc.
 ![50 MHz output spectrum at tt](spectrum50_tt.png)
 
 The wanted tone and the worst product against fLO at tt. The line is the model with the ideal
-pulse, fBB = fLO/32, fed the tt parameters of the model bench (the same parameters in the
-sign-off run and in `make sweep` of 2026-12-20). The points are the extracted core: spec50 and
-spec500 from the sign-off run, spec200 and spec500_bb50 (fBB = 50 MHz) from `make sweep` of
-2026-12-20. The model's worst product lies 39 to 41 dB below the transistors' because it carries
-no drain term. Its wanted tone is 0.6 to 1.4 dB high because the pulse leaves out the gate
-kickback. `make sweep-png` draws it from the records of `make sweep`, `make spectrum` and
+pulse, fBB = fLO/32, fed the tt parameters of the model bench in the sign-off run. The points
+are the extracted core: spec50 and spec500 from the sign-off run, spec200 and spec500_bb50
+(fBB = 50 MHz) from `make sweep` of 2026-12-20, which ran before the clock monitor and the wider
+sinks were added. With the parameters of the run of a216fb1 the model's worst product lay 39 to
+41 dB below the transistors', because it carries no drain term, and its wanted tone 0.6 to 1.4 dB
+high, because the pulse leaves out the gate kickback. `make sweep-png` draws it from the records of `make sweep`, `make spectrum` and
 `make spectrum50`.
 
 ![wanted tone and worst product against fLO](sweep_tt.png)

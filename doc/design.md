@@ -464,6 +464,30 @@ so about 0.1 % of gain per ps of skew reaches the window middles through the kic
 recovery. The skews are taken at the LO inputs; the instants at which the device currents
 cross half their on-level differ from them by up to 0.55 ps.
 
+The controller's change put clock_monitor and gates_low into the netlist of the mismatch run,
+so every device now draws a different sample from the same seeds. In the sign-off run of
+3943967 (2026-12-21) two samples sit near the image's cancellation, and the row is missed:
+
+| Sample | Transistor image | Model image | Error | Model image, skews set to zero |
+|---|---|---|---|---|
+| 1 | -70.63 dBc | -66.77 dBc | 3.86 dB | -63.98 dBc |
+| 2 | -68.40 dBc | -64.03 dBc | 4.36 dB | -53.27 dBc |
+| 3 | -47.78 dBc | -45.88 dBc | 1.90 dB | -59.24 dBc |
+| 4 | -52.83 dBc | -51.40 dBc | 1.43 dB | -66.33 dBc |
+| 5 | -47.91 dBc | -47.78 dBc | 0.13 dB | -64.03 dBc |
+| 6 | -49.77 dBc | -49.25 dBc | 0.52 dB | -55.31 dBc |
+| 7 | -44.72 dBc | -44.03 dBc | 0.69 dB | -57.08 dBc |
+| 8 | -45.23 dBc | -46.10 dBc | 0.88 dB | -47.31 dBc |
+
+The last column is the same fit fed to the model with its skews set to zero (offline, from the
+run's records). The LO skews set most of each sample's image, and in samples 1 and 2 the skew
+and gain images nearly cancel. The model's error phasor there is about -72 to -76 dBc, which
+is small against a -45 dBc image but not against a -70 dBc one. The earlier draws (run of
+a216fb1) gave images of -41.9 to -56.1 dBc and met the row. The row stands in
+`signoff/pending`. The leading candidate for the missing -72 dBc is each slice's own final
+inverter, whose mismatch moves the switch-gate edges by a few tenths of a ps that the skews
+taken at the LO inputs do not see; it has not been tested yet.
+
 ## What sets 3fLO+3fBB
 
 3fLO+3fBB, the worst product at tt, ss_cold and ff_cold, comes from the voltage on the shared
