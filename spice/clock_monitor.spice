@@ -35,7 +35,7 @@ XBP CK ck_bar VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 * power-up without a clock never enables the bias.
 * stuck_low charges while CK is low and is cleared while CK is high
 XC1 stuck_low VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.15 to 0.5 uA over the corners
-XK1 VDD stuck_low VDD VDD sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 0.25 pF: trips in 0.3 to 0.9 us
+XK1 VDD stuck_low VDD VDD sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 0.25 pF: trips in 0.4 to 1.04 us over the corners
 XD1 stuck_low CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the capacitor within a 0.67 ns high phase
 * stuck_high charges while CK is high and is cleared while CK is low
 XC2 stuck_high VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XC1

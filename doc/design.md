@@ -368,9 +368,23 @@ CPU s a nanosecond.
 
 The row enable_drain_peak holds every window's drain peak to at most 50 mV over the running
 window's. That reference starts from the same `.ic` as the others and is 27 mV higher than
-spec50's drain_peak_v at tt (1.604 against 1.577 V), so each window's peak is also given against
-spec50's below. The row enable_whole_pulses holds the shortest pulse at the core's six LO
-inputs in the EN-off and EN-on windows to at least 0.9 of a third of the LO period.
+spec50's drain_peak_v at tt (1.604 against 1.577 V), so each corner's highest window is also
+given against spec50's running peak. The row enable_whole_pulses holds the shortest pulse at
+the core's six LO inputs in the EN-off and EN-on windows to at least 0.9 of a third of the LO
+period.
+
+Drain peaks of the sign-off run of 3943967 (extracted core, controller at transistor level):
+
+| Corner | Running window | Highest event window (rst_peak) | Other windows | spec50 drain_peak_v | rst_peak over spec50 |
+|---|---|---|---|---|---|
+| tt | 1.604 V | 1.598 V | 1.209 to 1.253 V | 1.576 V | +22 mV |
+| ss_hot | 1.407 V | 1.407 V | 1.090 to 1.182 V | 1.375 V | +32 mV |
+| ss_cold | 1.428 V | 1.428 V | 1.083 to 1.322 V | 1.393 V | +35 mV |
+| ff_cold | 1.796 V | 1.791 V | 1.329 to 1.370 V | 1.758 V | +33 mV |
+
+Against spec50's own peak too, every window stays within the 50 mV that R6 allows, though with
+less margin. The rst_peak window is a running state with a ring preset in it, so its peak is
+the running swing of that window rather than a kick.
 
 At 500 MHz and tt the last pulse of phase 5 before the drivers stop is 0.914 of its width: it
 starts 67 ps late. The likely cause, not traced in a run, is that lo_gen changes ENF half a

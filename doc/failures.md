@@ -416,3 +416,23 @@ simulations at tt unless stated.
   leaves the pre-driver's enable latch little time before its own phase rises at 3 GHz.
 - Fix: none yet. The pulse is whole and full-swing, the gates are at their off level when it
   comes, and the row enable_whole_pulses (at least 0.9) holds it at every corner.
+
+## ringrec lost its pattern once the controller was in the fixture
+- Symptom: in the clean-clone run of fe48456, ring_recovery gave 999 cycles in 10 of 20 cases
+  (ss_hot, ss_cold and ff_cold), where it had given 6 at most.
+- Cause: the forced-state cases start with RST low, so the controller's flops took whatever
+  state the operating point gave them. Where drv_en started low, the pre-drivers stayed
+  disabled for the three clocks the flag synchroniser needs, and longer where the ring had not
+  yet corrected.
+- Fix: ringrec sets both latches of every controller flop to the state they hold with EN high
+  (the state they keep while the clock is stopped), by `.ic` on nodes that `tools/ctrl_spice.py`
+  now names after the registers. Worst case 6 cycles again.
+
+## model_agreement missed after the netlist changed
+- Symptom: with clock_monitor and gates_low in the mismatch run's netlist, two of eight samples
+  missed the 2 dB row (3.86 and 4.36 dB); the run of a216fb1 had met it.
+- Cause: the new devices changed every sample's draws, and in those two samples the skew and
+  gain images nearly cancel (-70.6 and -68.4 dBc), so the model's own error of -57 to -73 dBc
+  shows as several dB. Near cancellation a dB comparison can pass or fail by chance of level:
+  in sample 2 the model's image phasor is about 90 deg from the transistors' (attempt 1).
+- Fix: none yet. Attempt 1 (skews at the switch gates) did not close it; the row is pending.
